@@ -1,0 +1,26 @@
+* enhanced swing ring oscillator core: native pair and phase tanks
+.subckt esro VIN LA LB PHA PHB VSS
+
+* native pair, L = 0.9 for gm/ID of 8.3 /V at vgs = vds = 0.2 V (nfet_03v3_nvt_tt),
+* W = 120 gives 0.59 mA and 4.9 mS each at 200 mV (4.9 uA/um)
+XMA LA PHA VSS VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XMA2 LA PHA VSS VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XMB LB PHB VSS VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XMB2 LB PHB VSS VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* tank, 4 x 22.5 pF MIM a phase (106 x 106 um each)
+XCA1 PHA VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCA2 PHA VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCA3 PHA VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCA4 PHA VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCB1 PHB VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCB2 PHB VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCB3 PHB VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+XCB4 PHB VSS sky130_fd_pr__cap_mim_m3_1 w=106 l=106
+
+* wire load estimate
+CWA LA VSS 0.3p
+CWB LB VSS 0.3p
+CWPA PHA VSS 0.5p
+CWPB PHB VSS 0.5p
+.ends esro
