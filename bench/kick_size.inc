@@ -1,0 +1,7 @@
+noise v(kickout) vkickbias dec 10 1k 100meg
+setplot noise2
+let sigma = onoise_total
+let kick_na = sigma * 1e9
+alterparam kick = $&sigma
+echo "kick_na = $&kick_na"
+reset
