@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all fsm sizing test signoff system clean
+
+all: fsm
+
+fsm: build/cal_fsm/cal_fsm.spice
+
+build/cal_fsm/cal_fsm.spice: rtl/cal_fsm.sv rtl/cal_fsm.tcl rtl/build_netlist.py
+	$(PYTHON) rtl/build_netlist.py
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+
+test: fsm
+	$(PYTHON) -m pytest -q tests
+
+signoff: fsm
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+system: fsm
+	signoff sim signoff/rigstart.toml system --corner tt
+
+clean:
+	rm -rf build
