@@ -1,4 +1,4 @@
-* sampler: filtered VOUT, capacitive divider and two hold capacitors
+* sampler: filtered VOUT sampled onto two capacitive dividers
 
 .subckt sampler VOUT RST SMPA SMPB HA HB VSS
 
@@ -8,31 +8,55 @@
 xrf VOUT F VSS sky130_fd_pr__res_high_po_0p35 l=130
 xcf F VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* divider top plate
-* pfet_01v8 ss L=0.15 gives 1.57 uA/um at vgs 0.9, so W=1 charges the 0.5 pF series divider in under 0.5 us
-xtop T RST F VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* nfet_01v8 ff L=0.5 leaks 1.8 pA/um at vgs 0, where L=0.15 leaks 8.6 pA/um
-xtopclr T RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1 T D sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* select and clear logic
+* each clear line is a single gate that stays low while its hold holds. A stack of RST and select
+* devices let the RST edge pull its middle node below ground, and the held node leaked through it.
+xinvrp RSTB RST VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvrn RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvap SMPAB SMPA VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvan SMPAB SMPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvbp SMPBB SMPB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvbn SMPBB SMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnorap NORA RSTB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnoraq CLRA SMPAB NORA VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnoran CLRA RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnoram CLRA SMPAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnorbp NORB RSTB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnorbq CLRB SMPBB NORB VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnorbn CLRB RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnorbm CLRB SMPBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* divider clear
-xdclr D RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* hold switches
-* the hold sits near VOUT/2, so at 0.9 V the switch has about 0.45 V of drive. nfet_01v8_lvt ss L=0.5
-* carries 0.010 to 0.15 uA/um at vgs 0.4 to 0.5, far more than nfet_01v8 (7e-4 to 0.012 uA/um),
-* and L=0.5 beats L=0.15 there. At ff it leaks 13 pA/um at vgs 0, which is why W stays at 1.
-xsa D SMPA HA VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb D SMPB HB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* hold capacitors
+* divider A
+* The select switch is the only path that sets the floating top plate while HA holds, so it is
+* hvt. pfet_01v8_hvt leaks 0.37 pA/um at ff against 760 pA/um for pfet_01v8 at L=0.15, and
+* still gives 0.18 uA/um at vgs 0.9 (ss).
+xtopa MA RST F VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsela TA SMPAB MA VOUT sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1a TA HA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcha HA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* nfet_01v8 ff L=0.5 leaks 1.8 pA/um at vgs 0, where L=0.15 leaks 8.6 pA/um
+xclrta TA CLRA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclrha HA CLRA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* divider B
+xtopb MB RST F VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselb TB SMPBB MB VOUT sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1b TB HB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchb HB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xclrtb TB CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclrhb HB CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire load
 cwf F VSS 5f
-cwt T VSS 3f
-cwd D VSS 4f
+cwma MA VSS 2f
+cwmb MB VSS 2f
+cwsa SMPAB VSS 2f
+cwsb SMPBB VSS 2f
+cwrst RSTB VSS 2f
+cwca CLRA VSS 2f
+cwcb CLRB VSS 2f
+cwta TA VSS 3f
+cwtb TB VSS 3f
 cwha HA VSS 4f
 cwhb HB VSS 4f
 

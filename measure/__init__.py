@@ -1,0 +1,14 @@
+"""Waveform measurements shared by the benches' scripts."""
+from measure.wrdata import read_wrdata
+from measure.periodic import amplitude_frequency, cycle_average, oscillation_start
+from measure.response import phase_margin, settling_time, thresholds
+
+__all__ = [
+    "read_wrdata",
+    "oscillation_start",
+    "amplitude_frequency",
+    "cycle_average",
+    "thresholds",
+    "phase_margin",
+    "settling_time",
+]

@@ -1,0 +1,2 @@
+.subckt clamp VOUT VSS
+.ends clamp
