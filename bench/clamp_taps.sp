@@ -44,8 +44,8 @@ foreach code 3 2 1 0
     alterparam tap2 = 1
   end
   reset
-  tran 5n 300u 0 5n
-  wrdata osc_tap$code.txt v(PHA) v(VOUT)
+  tran 5n 300u
+  wrdata osc_tap{$code}.txt v(PHA) v(VOUT)
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-noise v(kickout) vkickbias dec 10 1k 100meg
+noise v(kickout) vkickbias dec 10 1k 10meg
 setplot noise2
 let sigma = onoise_total
 let kick_na = sigma * 1e9

@@ -31,7 +31,7 @@ iload VOUT 0 1u
 set num_threads=1
 {kick_size}
 save v(PHA)
-tran 5n {window} 0 5n
+tran 5n {window}
 wrdata phase.txt v(PHA)
 .endc
 .end

@@ -33,8 +33,9 @@ let tfall = -1
 meas tran t03 when v(vout)=0.3 rise=1
 meas tran tfirst when v(pgood)=v(half) rise=1
 meas tran vrise find v(vout) when v(pgood)=v(half) rise=1
-meas tran tfall when v(pgood)=v(half) fall=1
-meas tran vfall find v(vout) when v(pgood)=v(half) fall=1
+* the fall after the rise, since PGOOD and half VOUT sit together at zero charge
+meas tran tfall when v(pgood)=v(half) fall=1 td=$&tfirst
+meas tran vfall find v(vout) when v(pgood)=v(half) fall=1 td=$&tfirst
 
 * idle current over the second half of the hold at 1.5 V
 meas tran thold when v(vout)=1.499 rise=1

@@ -31,7 +31,8 @@ def main():
     _, frequency = amplitude_frequency(t, wave["pha"], 380e-6, 400e-6)
     grid, vout = cycle_smoothed(t, wave["vout"], 1 / frequency)
     for name, (start, stop) in STEPS.items():
-        window = (grid >= start) & (grid <= stop)
+        # the smoothed record starts one cycle early, so that it holds the step time
+        window = (grid >= start - 1 / frequency) & (grid <= stop)
         settle = settling_time(grid[window], vout[window], start, TOLERANCE)
         print(f"{name} = {settle * 1e6:.1f}")
         print(f"{name.replace('settle', 'vout')}_v = {vout[window][-1]:.4f}")

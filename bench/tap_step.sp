@@ -28,7 +28,7 @@ alterparam kick = $&sigma
 echo "kick_na = $&kick_na"
 reset
 save v(VOUT) v(PHA)
-tran 10n 1.2m 0 10n
+tran 10n 1.2m
 wrdata tap_step.txt v(VOUT) v(PHA)
 .endc
 .end
