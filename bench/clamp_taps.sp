@@ -22,7 +22,7 @@ vt2 tapin2 0 pwl(0 0 100u 0 101u {1.5 * tap2})
 
 .control
 set num_threads=1
-noise v(kickout) vkickbias dec 10 1k 100meg
+noise v(kickout) vkickbias dec 10 1k 10meg
 setplot noise2
 let sigma = onoise_total
 let kick_na = sigma * 1e9

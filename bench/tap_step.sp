@@ -20,7 +20,7 @@ vt2 BYP2IN 0 0
 
 .control
 set num_threads=1
-noise v(kickout) vkickbias dec 10 1k 100meg
+noise v(kickout) vkickbias dec 10 1k 10meg
 setplot noise2
 let sigma = onoise_total
 let kick_na = sigma * 1e9

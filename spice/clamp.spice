@@ -86,15 +86,22 @@ xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gm/id near 28 /V (L=1, 0.2 V, tables)
 xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=192 l=1.3 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=1.3 ad=55.68 as=55.68 pd=384.58 ps=384.58
-* mirror, long channels so that its own mismatch, referred to the pair, stays below 0.5 mV
-xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror, small so that Y follows VOUT at start-up. At W=8 L=20 the 0.5 pF gates took about 100 us
+* to slew 0.9 V on the tail current, and VOUT overshot to 3 V. 3.5 nA/um at gm/id 19 (L=4, ss),
+* so the mirror costs about 30 mV of the worst 1 uA knee over 20 seeds (1.62 V at ss_cold).
+xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shunt, 0.35 / 5.9 uA/um at 0.6 / 0.8 V (tt, L=1), so X needs well under 1 V for 30 uA at ss_cold
 xs VOUT X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Miller cap across the shunt. Without it the pump's 650 kohm and 22 pF add a second low pole and the
 * loop rings. It is kept small because it also couples VOUT's rise into X while the tail is off.
 xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* edge feed into the bias diode. The tail runs on C dV/dt (about 30 nA at 0.1 V/us) before the pfet
+* chain is up, so the pair holds X down against the Miller cap until VOUT reaches the trip.
+* Smaller caps let the shunt turn on at 1.3 to 1.5 V during the rise, larger ones delay it past the trip.
+xcbn VOUT BN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * wire load
 cwn4 N4 VSS 2f
