@@ -1,6 +1,6 @@
 fsm_supply: cal_fsm current from VOUT and calibration at low VOUT
 .param vdd=0.2 vout=0.9
-.param tpgood=20.2u tresult=550u
+.param tpgood=20.2u tresult=550.1u
 
 * supply, with the FSM's own pin sensed
 vsupply VSUP 0 {vout}
@@ -52,19 +52,19 @@ vpgref PGREF 0 pwl(0 0 {tpgood} 0 {tpgood + 5n} 1)
 bpg PGRAW 0 v = v(VOUT) * v(PGREF)
 rpg PGRAW PGOOD 1k
 
-* comparator high until half a clock after the first strobe (549.5 us), so the first trial is rejected
+* comparator high until 0.5 us after the first strobe (549.6 us), so the first trial is rejected
 vcmpref CMPREF 0 pwl(0 1 {tresult} 1 {tresult + 5n} 0)
 bcmp CMPRAW 0 v = v(VOUT) * v(CMPREF)
 rcmp CMPRAW CMP 1k
 
-.options klu method=gear
+.options klu method=gear maxord=1
 
 .control
 set num_threads=1
 save v(VSUP) v(PGOOD) v(CMP) v(LOCK) v(TAP0) v(TAP1) v(BYP0) v(SMPA) v(SMPB) v(CMPCLK) i(vsense) i(vclksense)
 
-* the corner's own VOUT first (level 0), then lower levels until one fails. A run takes about
-* 9 CPU-minutes, so the sweep is made only where the corner's VOUT is already 0.9 V (ss_cold).
+* the corner's own VOUT first (level 0), then lower levels until one fails. Every level is a whole
+* calibration, so the sweep is made only where the corner's VOUT is already 0.9 V (ss_cold).
 set failed = 0
 set lowest = 0
 set vset = 0
