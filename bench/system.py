@@ -5,6 +5,7 @@ The run stops 130 us after LOCK. No figure is printed unless LOCK rises and
 PGOOD stays high from its rise to the end of the read window.
 """
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,11 +20,18 @@ READ_WINDOW = 20e-6
 LATE_READ = 100e-6
 RUN_AFTER_LOCK = 130e-6
 LONGEST_RUN = 1.6e-3
+CLOCK_PERIOD = 1e-6
+CLOCK_EDGE = 1e-9
+EDGE_WINDOW = 3e-9
+EDGE_STEP = 0.5e-9
 KICK_STEP = 50e-9
 KICK_LENGTH = 10e-6
 LOAD_CAPACITANCE = 20e-12
 RESERVOIR = 2.1e-12
 PUMP_OUT = "@m.xdut.xpump.xd14.msky130_fd_pr__nfet_03v3_nvt[id]"
+# every calibration holds the reference, one trial and the final tap for a
+# settling window each at least, so an earlier LOCK means the logic went wrong
+SHORTEST_WINDOWS = 3
 NAMES = ["vout", "vin", "pha", "pgood", "lock", "tap0", "tap1", "isource", "ipump"]
 
 NOISE_DECK = """system kick sizing at {vdd} V
@@ -52,6 +60,8 @@ RUN_DECK = """system from zero charge at {vdd} V and {iload} A
 {coils}
 {kick}
 {clock}
+bclk clkraw 0 v = v(VOUT) * v(clkref)
+rclk clkraw CLK 1k
 xdut VIN 0 LA LB PHA PHB VOUT PGOOD TAP1 TAP0 LOCK CLK rigstart
 cload VOUT 0 20p
 iload VOUT 0 {{iload}}
@@ -111,6 +121,32 @@ def kick_sources(sigma, seed):
     return "\n".join(lines)
 
 
+def clock_reference():
+    """1 MHz reference with 0.5 ns points through the first 3 ns of every edge.
+
+    The points are breakpoints, so the solver resolves the races inside the
+    flip-flops at each edge. With the oscillator's own steps of about 7 ns the
+    trapezoidal rule lets a slave latch follow its master through an edge.
+    """
+    points = [(0.0, 0.0)]
+    for start, low, high in ((CLOCK_PERIOD / 4, 0.0, 1.0), (3 * CLOCK_PERIOD / 4, 1.0, 0.0)):
+        points.append((start, low))
+        for time in np.arange(EDGE_STEP, EDGE_WINDOW + EDGE_STEP / 2, EDGE_STEP):
+            level = high if time >= CLOCK_EDGE else low + (high - low) * time / CLOCK_EDGE
+            points.append((start + time, level))
+    points.append((CLOCK_PERIOD, 0.0))
+    text = " ".join(f"{t:.5e} {v:g}" for t, v in points)
+    return f"vclkref clkref 0 pwl({text}) r=0"
+
+
+def settle_clocks():
+    source = (ROOT / "rtl/cal_fsm.sv").read_text()
+    match = re.search(r"parameter int SETTLE_CLOCKS = (\d+)", source)
+    if match is None:
+        raise RuntimeError("SETTLE_CLOCKS not found in rtl/cal_fsm.sv")
+    return int(match.group(1))
+
+
 def first_high(t, signal, supply, after=0.0):
     high = (signal > supply / 2) & (supply > 0.5) & (t >= after)
     if not high.any():
@@ -140,6 +176,11 @@ def report(workdir, load):
     t_lock = first_high(t, wave["lock"], vout, after=t_pgood)
     if t_lock is None:
         print("LOCK never rose", file=sys.stderr)
+        return 1
+    shortest = SHORTEST_WINDOWS * settle_clocks() * CLOCK_PERIOD
+    if t_lock - t_pgood < shortest:
+        print(f"LOCK rose {(t_lock - t_pgood) * 1e6:.1f} us after PGOOD, sooner than "
+              f"{shortest * 1e6:.0f} us of settling windows", file=sys.stderr)
         return 1
     t_read = t_lock + READ_WINDOW
     if t_read > t[-1]:
@@ -182,7 +223,7 @@ def main():
                            netlist=os.environ["SIGNOFF_NETLIST"],
                            coils=(ROOT / "bench/coils.inc").read_text(),
                            kick=kick_sources(sigma, seed),
-                           clock=(ROOT / "bench/clock.inc").read_text(),
+                           clock=clock_reference(),
                            pump_out=PUMP_OUT, longest=LONGEST_RUN, after=RUN_AFTER_LOCK)
     (workdir / "system.txt").unlink(missing_ok=True)
     ngspice(deck, "system_run", workdir, 3000)
