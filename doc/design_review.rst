@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The averaged pump is an RC ladder of 50 kohm and 10 pF a stage whose slowest time constant is 60 to 80 us, so a 64-clock window compares unsettled samples and locks at 95 % of the best tap.
      - blocker
      - The settling window is a fixed count (``SETTLE_CLOCKS``) of at least four slowest time constants, set from the tap-step bench.
-     - ``tap_step`` at tt prints the 0.5 % settling time of 13 to 11 and 11 to 13 stages. The other corners wait for the corner work.
+     - ``tap_step`` prints the 0.5 % settling time of 13 to 11 and 11 to 13 stages, 181 us and 21 us at tt with the clamp holding VOUT (``signoff sim``, schematic), inside the 256 us window. The other corners wait for the corner work.
    * - R2
      - VOUT read 20 us after LOCK, before a restored tap has settled, reads 1.29 V instead of 1.44 to 1.50 V.
      - blocker
@@ -30,8 +30,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R4
      - A stack of four gate-source drops moves 0.4 to 0.5 V between ss_cold and ff_hot, wider than the clamp's window.
      - blocker
-     - The clamp sinks at least 10 uA at 1.90 V at ss_cold and at most 0.1 uA at 1.55 V at ff_hot.
-     - ``clamp_iv`` (1.3 to 2.0 V) and ``clamp_taps``. Mismatch and the other corners wait for the corner work.
+     - The clamp's trip is referenced to the threshold difference of nfet_01v8 and nfet_01v8_lvt across one of 20 equal divider drops, as in the detector, and an amplifier drives the NMOS shunt. Over 20 seeds it draws at most 66 nA at 1.55 V at ff_hot and sinks at least 450 uA at 1.90 V at ss_cold.
+     - ``clamp_iv`` (1.3 to 2.0 V, 20 seeds at each corner), ``clamp_loop`` (phase margin at each corner), ``clamp_edge`` (start-up from zero charge) and ``clamp_taps``.
    * - R5
      - Pump ripple at a random phase (25 mV at 1 uA, 125 mV at 5 uA) corrupts the monitor's samples and eats the detector's hysteresis, so PGOOD can fall during a trial.
      - major
@@ -46,9 +46,24 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With the FSM's clock running before PGOOD, the load before PGOOD is 1.4 to 1.5 uA and PGOOD rises late at ss_cold.
      - major
      - The FSM's clock gate is closed while PGOOD is low, and only the two synchroniser flops run.
-     - ``own_current`` prints the VOUT-domain current before PGOOD and after lock. ``system`` at ss_cold waits for the corner work.
+     - ``system`` at tt prints ``i_own_before_pgood_ua``, the current into the VOUT blocks (detector, clamp, monitor and FSM) over the 10 us before PGOOD, as the pump's output current less the load and the charging of VOUT. ``fsm_supply`` prints the FSM's own current before PGOOD, while calibrating and after LOCK (8-clock build only so far, listed as pending). ``system`` at ss_cold waits for the corner work.
    * - R8
      - The whole-circuit run of about 1.1 ms with about 1100 devices may take 20 to 60 minutes a corner.
      - major
-     - A timed 50 us pilot at tt comes first, and the bench is split if it predicts more than 30 CPU-minutes.
-     - The pilot's time is recorded in the datasheet.
+     - A timed 50 us pilot at tt comes first. The start kick stops after 10 us and the bench solves with KLU. Every clock edge is resolved with 0.5 ns steps, because longer steps flip the FSM's flip-flops. The split into a start run and a run from the settled state was not made, because about 850 us of the run follow PGOOD in either case.
+     - The 50 us pilot took 5.2 CPU-minutes with the first kick and 73 CPU-seconds with the 10 us kick and KLU (tt, run by hand). A 160 us run with the resolved clock edges took 368 CPU-seconds, which predicts about 37 CPU-minutes a corner, above the 30-minute budget. The bench's minutes are raised to 50, and the time of the whole sign-off run is in the closing record of the first landing.
+   * - S1
+     - A trial step lowers VOUT by about 0.18 V while the FSM draws its calibrating current. Where VOUT settles close to the rising threshold, PGOOD can fall, reset the FSM and start trial, brown-out and retrial again.
+     - major
+     - The detector's hysteresis is 219 mV or more over 20 seeds at every corner, and at 200 mV and 1 uA the clamp holds VOUT near 1.7 V, about 0.8 V above the falling threshold.
+     - ``pgood`` over 20 seeds at each corner. ``system`` at tt gives no figure unless PGOOD stays high from its rise to the end of the read window. The weak-input case (150 mV, 2 uA) is not run yet and is listed as pending.
+   * - S2
+     - The FSM must calibrate at every VOUT at which PGOOD is still high, which at ss and 0 C is 0.9 V and below, with a 1 MHz clock.
+     - major
+     - PGOOD falls at 0.914 to 0.932 V at ss_cold over 20 seeds (``pgood``). An 8-clock build of the FSM calibrated correctly at ss_cold at 0.9 and 0.85 V and lost its sequence at 0.8 V, so the margin is at least 64 mV.
+     - ``fsm_supply`` at ss_cold with its low-VOUT sweep. The run of the 256-clock build is listed as pending.
+   * - S3
+     - If RST clears the divider while the selected SMP switch is open, the hold capacitor keeps the previous sample and the comparison uses stale charge.
+     - major
+     - The sampler clears a hold only while RST and its own select are both high, and the FSM raises SMPA (or SMPB) with RST for the two clear clocks and keeps it high for four clocks after RST falls.
+     - ``monitor`` drives this order with 25 mV and 125 mV of 4 MHz ripple and known steps of both signs, and made no wrong decision at tt.

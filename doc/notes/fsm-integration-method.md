@@ -1,5 +1,7 @@
-# cal_fsm on transistors needs Gear integration
+# cal_fsm on transistors needs short steps at the clock edges
 
-The synthesised cal_fsm (SETTLE_CLOCKS = 8, 66 kit cells) was simulated as transistors at ss, 0 C and VOUT = 1.2 V, with a 1 MHz clock, a PGOOD rise and CMP switched from high to low. With ngspice's default trapezoidal integration and a 20 ns step limit, the settling counter stepped backwards (6 to 5) and the first sample came 5 clocks late. A 5 ns step limit made it worse, and the counter stuck at 1. The same netlist in Icarus with the kit's functional cell models matched the RTL on every clock, and a 1 ns step limit gave the right count at 212 CPU seconds for 30 us, so the errors are numerical ringing of the trapezoidal rule on the flip-flops' internal nodes.
+The first whole-circuit runs locked about 24 clocks after PGOOD, at TAP = 0, where no calibration can take fewer than three settling windows of 256 clocks. The saved nodes of cal_fsm showed the settling counter's bit 0 (a toggle flip-flop, dfrtp_1 with an inverter from Q to D) holding or changing on the falling clock edge, and the stage register jumping from SETTLE_REFERENCE to an unused code, whose default branch raises LOCK.
 
-With `.option method=gear` and a 20 ns step limit, every output matched the RTL at each of 140 clocks, at 1.2 V and at 0.9 V. Every deck that carries the FSM as transistors must set method=gear.
+The same netlist alone, at 2.0 V with a 1 MHz clock, showed the fault under every setting that lets the solver take steps of a nanosecond or more across an edge: the trapezoidal rule, Gear, `trtol=1`, `chgtol=1e-16`, `xmu=0.3`, `reltol=1e-4`, the sparse solver, a 1 ns step limit, a smooth clock, and 0.5 fF on every internal node of the cells. A 0.1 ns step limit and backward Euler both counted correctly, so the fault is numerical. With steps longer than the few tens of picoseconds between the internal clock phases of a flip-flop, the solver lets the slave latch follow the master through the edge. Backward Euler is not usable for the whole circuit: in a 50 us pilot it took 4.8 times the CPU time of the trapezoidal rule and slowed the rise of VOUT (1.52 V against 1.86 V at 25 us), because it damps the coil and tank.
+
+Fix: the system bench's clock reference is a repeating PWL whose points lie 0.5 ns apart through the first 3 ns of each edge. They are breakpoints, so every edge is resolved, and the oscillator keeps the trapezoidal rule between edges. The FSM alone then counted correctly over 24 clocks with 80 mV of supply ripple, and the whole circuit counted correctly through the first 120 clocks after PGOOD (tt, 160 us, 368 CPU-seconds, run by hand on the system deck). The system bench also refuses a LOCK that comes sooner than three settling windows after PGOOD.
