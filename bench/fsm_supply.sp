@@ -1,6 +1,6 @@
 fsm_supply: cal_fsm current from VOUT and calibration at low VOUT
 .param vdd=0.2 vout=0.9
-.param tpgood=20.2u tresult=550.1u
+.param tpgood=19.95u tresult=549.85u
 
 * supply, with the FSM's own pin sensed
 vsupply VSUP 0 {vout}
@@ -41,23 +41,28 @@ cwclk CLK 0 5f
 cwpgood PGOOD 0 3f
 cwcmp CMP 0 3f
 
-* 1 MHz clock at VOUT's level, 5 ns edges, through 1 kohm
-vclkref CLKREF 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+* 1 MHz clock at VOUT's level, 1 ns edges, through 1 kohm
+* every edge carries points 0.5 ns apart for its first 3 ns. They are breakpoints, so the
+* solver resolves the flip-flops' internal races, which the trapezoidal rule otherwise steps over.
+vclkref CLKREF 0 pwl(0 0 0.25u 0 0.2505u 0.5 0.251u 1 0.2515u 1 0.252u 1 0.2525u 1 0.253u 1
++ 0.75u 1 0.7505u 0.5 0.751u 0 0.7515u 0 0.752u 0 0.7525u 0 0.753u 0 1u 0) r=0
 bclk CLKRAW 0 v = v(VOUT) * v(CLKREF)
 vclksense CLKRAW CLKDRIVE 0
 rclk CLKDRIVE CLK 1k
 
-* power-good from the bench, between clock edges
-vpgref PGREF 0 pwl(0 0 {tpgood} 0 {tpgood + 5n} 1)
+* power-good from the bench, between clock edges, resolved like the clock
+vpgref PGREF 0 pwl(0 0 {tpgood} 0 {tpgood + 0.5n} 0.5 {tpgood + 1n} 1 {tpgood + 1.5n} 1
++ {tpgood + 2n} 1 {tpgood + 2.5n} 1 {tpgood + 3n} 1)
 bpg PGRAW 0 v = v(VOUT) * v(PGREF)
 rpg PGRAW PGOOD 1k
 
-* comparator high until 0.5 us after the first strobe (549.6 us), so the first trial is rejected
-vcmpref CMPREF 0 pwl(0 1 {tresult} 1 {tresult + 5n} 0)
+* comparator high until 0.6 us after the strobe's clock edge (549.25 us), so the trial is rejected
+vcmpref CMPREF 0 pwl(0 1 {tresult} 1 {tresult + 0.5n} 0.5 {tresult + 1n} 0 {tresult + 1.5n} 0
++ {tresult + 2n} 0 {tresult + 2.5n} 0 {tresult + 3n} 0)
 bcmp CMPRAW 0 v = v(VOUT) * v(CMPREF)
 rcmp CMPRAW CMP 1k
 
-.options klu method=gear maxord=1
+.options klu
 
 .control
 set num_threads=1
@@ -114,8 +119,8 @@ foreach level 0 0.9 0.8 0.7 0.6
 
       * currents over whole clock periods, the clock input's share as the charge it takes from VOUT
       let iclock = i(vclksense) * (i(vclksense) gt 0)
-      meas tran fsm_reset avg i(vsense) from=10u to=20u
-      meas tran clock_reset avg iclock from=10u to=20u
+      meas tran fsm_reset avg i(vsense) from=9u to=19u
+      meas tran clock_reset avg iclock from=9u to=19u
       let i_reset_ua = 1e6 * (fsm_reset + clock_reset)
       echo "i_reset_ua = $&i_reset_ua"
       let i_clock_ua = 1e6 * clock_reset

@@ -156,6 +156,9 @@ def first_high(t, signal, supply, after=0.0):
 
 def own_current(t, wave, start, stop):
     """Current into the VOUT blocks: pump output less load and charging of the VOUT capacitance."""
+    # ngspice repeats a time point at breakpoints, which np.gradient cannot take
+    t, index = np.unique(t, return_index=True)
+    wave = {name: values[index] for name, values in wave.items()}
     charging = (LOAD_CAPACITANCE + RESERVOIR) * np.gradient(wave["vout"], t)
     load = float(os.environ.get("SIGNOFF_ILOAD", "1e-6"))
     return cycle_average(t, wave["ipump"] - charging - load, wave["pha"], start, stop)

@@ -21,7 +21,11 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-RESULTS
+Figures from the schematic (no block is drawn yet), from the whole sign-off run of the first landing (`signoff run signoff/rigstart.toml`). The limits are the specification's.
+
+RESULTS_TABLE
+
+Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
 ## Running it
 
