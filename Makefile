@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all fsm sizing test signoff system clean
+.PHONY: all fsm sizing test signoff system benches clean
 
 all: fsm
 
@@ -21,6 +21,11 @@ signoff: fsm
 
 system: fsm
 	signoff sim signoff/rigstart.toml system --corner tt
+
+BENCHES := tap_step diode clamp_iv clamp_edge monitor comparator_offset
+
+benches: fsm
+	@for bench in $(BENCHES); do signoff sim signoff/rigstart.toml $$bench --corner tt || exit 1; done
 
 clean:
 	rm -rf build

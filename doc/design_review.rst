@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The whole-circuit run of about 1.1 ms with about 1100 devices may take 20 to 60 minutes a corner.
      - major
      - A timed 50 us pilot at tt comes first. The start kick stops after 10 us and the bench solves with KLU. Every clock edge is resolved with 0.5 ns steps, because longer steps flip the FSM's flip-flops. The split into a start run and a run from the settled state was not made, because about 850 us of the run follow PGOOD in either case.
-     - The 50 us pilot took 5.2 CPU-minutes with the first kick and 73 CPU-seconds with the 10 us kick and KLU (tt, run by hand). A 160 us run with the resolved clock edges took 368 CPU-seconds, which predicts about 37 CPU-minutes a corner, above the 30-minute budget. The bench's minutes are raised to 50, and the time of the whole sign-off run is in the closing record of the first landing.
+     - The 50 us pilot took 5.2 CPU-minutes with the first kick and 73 CPU-seconds with the 10 us kick and KLU (tt, run by hand). A 160 us run with the resolved clock edges took 368 CPU-seconds. In the whole sign-off run of commit 7206b95 the bench took about 59 CPU-minutes at tt, where the calibration tried three taps and locked 1376 us after the step, and about 36 at ss_cold and ff_hot, so it misses the 30-minute budget. Its minutes are raised to 90.
    * - S1
      - A trial step lowers VOUT by about 0.18 V while the FSM draws its calibrating current. Where VOUT settles close to the rising threshold, PGOOD can fall, reset the FSM and start trial, brown-out and retrial again.
      - major

@@ -21,9 +21,22 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the whole sign-off run of the first landing (`signoff run signoff/rigstart.toml`). The limits are the specification's.
+The limits are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 84.0 mV | 122.3 mV | 73.6 mV |
+| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.772 V | 1.648 V | 1.766 V |
+| PGOOD time from zero charge (pgood_time) | at most 200 us | 41.0 us | 61.0 us | 38.6 us |
+| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 268.5 uW | | |
+| Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.66 % (missed) | | |
+| PGOOD rising threshold, 20 seeds | 1.0 to 1.35 V | 1.161 to 1.290 V | 1.134 to 1.273 V | 1.121 to 1.249 V |
+| PGOOD hysteresis, 20 seeds | at least 50 mV | 294 to 403 mV | 219 to 341 mV | 314 to 413 mV |
+| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.907 V | 1.872 V | 1.901 V |
+| Clamp loop phase margin (clamp_stability) | at least 45 deg | 91.0 deg | 88.2 deg | 93.7 deg |
+| Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
+
+Every figure is from the schematic with estimated wire loads, in the whole sign-off run `signoff run signoff/rigstart.toml` of commit 7206b95. The system runs locked TAP = 1 (9 stages) at tt and TAP = 3 (13 stages) at ss_cold and ff_hot, 1376, 848 and 826 us after the step, and VOUT 100 us after the read window was within 7.3 mV of the read. The system bench took about 59 CPU-minutes at tt, where the calibration tried three taps, and about 36 at the other corners, above the plan's budget of 30 (see the design review, finding R8).
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
@@ -32,6 +45,10 @@ Rows of the specification that the table does not show are open, each with its r
 The whole-circuit start-up at tt (zero charge, step to 200 mV, 20 pF and 1 uA) prints the time to PGOOD, the locked VOUT, the tap and the input power:
 
     make system
+
+The benches that no row of the specification uses (tap_step, diode, clamp_iv, clamp_edge, monitor, comparator_offset) run at tt with
+
+    make benches
 
 The tests, the build and the whole sign-off, as CI runs them:
 
