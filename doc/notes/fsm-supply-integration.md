@@ -1,5 +1,13 @@
-# cal_fsm flips its latches under second-order Gear with long steps
+# cal_fsm flips its latches unless its clock edges are resolved
 
-The first runs of bench/fsm_supply.sp used `.options klu method=gear` and a time step of 1 us, so that ngspice chose its own steps between the clock edges. At tt and VOUT = 1.5 V, LOCK rose 1.8 us after PGOOD, on the second falling edge of the clock. The saved nodes of the count_1 flip-flop (xdfrtp_1_73) show its master latch (a_543_47#) falling from 1.50 V to 0.09 V in one 0.8 ns step at 22.003 us, while its own clock nodes still held the master closed (a_27_47# at 0 V, a_193_47# at 1.5 V). No physical path can do that, so the solver jumped to the latch's other state. At ss_cold and 0.9 V the same setting counted the first settling window correctly for about 45 us and then took sample A at 66.7 us instead of 277.5 us.
+The first runs of bench/fsm_supply.sp used `.options klu method=gear` and let ngspice choose steps of up to 1 us between clock edges. At tt and VOUT = 1.5 V, LOCK rose 1.8 us after PGOOD, because the master latch of the count_1 flip-flop (xdfrtp_1_73) jumped to its other state in one 0.8 ns step while its own clock held it closed. A 20 ns step limit, the sparse solver and `reltol=3e-3` kept the fault. Backward Euler (`method=gear maxord=1`) kept the latches but cost 4.7 CPU-seconds a microsecond, about 65 CPU-minutes for one calibration of the 256-clock netlist.
 
-The fault stayed with a 20 ns step limit and with the sparse solver in place of KLU. `reltol=3e-3` made it worse at ss_cold (CMPCLK at 25.7 us, LOCK and TAP = 0 at 58.7 us). The trapezoidal rule with a 1 ns step limit, Gear with `reltol=1e-4`, and Gear with `maxord=1` (backward Euler) each gave no early lock over the first 40 us at tt. The bench now uses `method=gear maxord=1` with no step limit. It is correct but slow. A 95 us calibration of the SETTLE_CLOCKS = 8 netlist at ss_cold and 0.9 V took 92 points a clock and 7.4 CPU-minutes (4.7 CPU-seconds a microsecond, against 0.6 for the faulty setting), which puts one 835 us calibration of the 256-clock netlist near 65 CPU-minutes. The trapezoidal run with a 1 ns limit costs about 6 CPU-seconds a microsecond. A faster setting that keeps the latches must still be found. Until then, a level that ends at the wrong tap or out of sequence must first be rerun with `reltol=1e-4` to rule out the solver.
+The bench now uses the trapezoidal rule with no step limit, as the system bench does (doc/notes/fsm-integration-method.md). The clock reference is a repeating PWL with points 0.5 ns apart through the first 3 ns of each 1 ns edge, and the PGOOD and CMP steps carry the same points. The points are breakpoints, so the solver cannot step over the flip-flops' internal races at the edge. One 835 us calibration of the 256-clock netlist, run by hand with ngspice-45 on one thread, cost the following.
+
+| Corner | VOUT | CPU time | Points a clock | Sequence |
+|---|---|---|---|---|
+| tt | 1.5 V | 660 s | 89 | as the RTL, to the clock |
+| ss_cold | 0.9 V | 1202 s | 97 | out of order, see below |
+| ff_hot | 1.95 V | 730 s | 95 | as the RTL, to the clock |
+
+The points cover the gated clock only while it follows CLK within 3 ns. At ss, 0 C and 0.9 V the gated clock from dlclkp_1 crosses mid-supply 45 to 65 ns after the reference edge and takes about 100 ns to rise, and the solver stepped 28 ns and then 111 ns across it. The count went from 60 to 63 at 346.3 us and from 248 to 251 at 532.3 us. In both cases count_1 took a 1 while its D input had been 0 for 900 ns before the edge. It changed in the same 111 ns step in which count_0's output rose, and count_0 feeds count_1's D through xnor2_1_26 and nor2_1_27. The trial window was four clocks short, the read came before the bench's CMP fell, and the FSM locked at TAP = 2. This is the race that the trapezoidal rule loses with long steps, so the ss_cold run is not taken as the circuit's result. A 350 us rerun at ss_cold with further points 5 ns apart from 5 to 300 ns after each rising edge stepped 0.83 ns across the gated clock and counted 60 to 61 at that edge, with every count correct through 350 us. It took 352 points a clock and 1036 CPU-seconds, about 41 CPU-minutes for a whole calibration. The whole calibration and the low-VOUT sweep at ss_cold still have to be run with those points. The system bench uses the same clock reference and can lose the same race wherever its VOUT is near 0.9 V at ss_cold.

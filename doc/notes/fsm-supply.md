@@ -6,6 +6,19 @@ At 0.8 V the gated clock from sky130_fd_sc_hd__dlclkp_1 rises 170 ns after CLK, 
 
 The fix is in the RTL or the detector and is not made here. Either the falling PGOOD threshold at ss_cold is raised above the lowest VOUT at which the FSM is shown to calibrate (0.85 V so far, on the 8-clock netlist), or the FSM's state runs from a slower clock (CLK divided by 4, with SETTLE_CLOCKS scaled to keep the settling time) so that a launch half a period late still meets setup. Both must then be rerun on the 256-clock netlist.
 
+## 256-clock netlist
+
+The 256-clock netlist calibrated in order at tt and at ff_hot, with every edge on the clock that the RTL gives. Its currents from VOUT include the charge that the clock input takes from the clock driver.
+
+| Corner | VOUT | Before PGOOD | Calibrating | Locked | LOCK after PGOOD | TAP |
+|---|---|---|---|---|---|---|
+| tt | 1.5 V | 0.039 uA | 0.317 uA | 0.039 uA | 787.3 us | 3 |
+| ff_hot | 1.95 V | 0.078 uA | 0.530 uA | 0.077 uA | 787.3 us | 3 |
+
+The locked current at ff_hot is within its 0.1 uA budget. The current while calibrating is above the 0.3 uA of the plan at both corners, and the clock input takes 0.015 to 0.022 uA of it.
+
+At ss_cold and 0.9 V the run went out of order and locked at TAP = 2, but the count_1 flip-flop lost a race that the solver stepped over (doc/notes/fsm-supply-integration.md). No result at ss_cold on this netlist is valid yet, and the low-VOUT levels were not run.
+
 ## Bench timing
 
-The first gated edge comes one clock after the synchroniser's output rises. With PGOOD at 20.2 us, the first strobe of the 256-clock netlist is due at about 549.6 us, the read at 551.5 us and LOCK at 807.5 us, by adding 248 clocks a window to the 8-clock run's edges (53.6, 55.5 and 63.5 us). The bench's CMP therefore falls at 550.1 us. An earlier schedule at 549 us would have fallen before the strobe and failed a working FSM.
+The first gated edge comes one clock after the synchroniser's output rises. The clock rises at 0.25 us in each period and PGOOD at 19.95 us, so the first gated edge is at 22.25 us. Counting from it, the RTL places sample A at 278.25 us, the trial at 285.25 us, sample B at 542.25 us, the strobe at 549.25 us, the read and restore at 551.25 us and LOCK at 807.25 us. The bench's CMP falls at 549.85 us, after the strobe and before the read, so the trial is rejected and the tap returns to 3. A CMP step before the strobe would fail a working FSM. At ss_cold and 0.9 V the cells' delay moves each edge by about 0.15 us.
