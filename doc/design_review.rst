@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With the FSM's clock running before PGOOD, the load before PGOOD is 1.4 to 1.5 uA and PGOOD rises late at ss_cold.
      - major
      - The FSM's clock gate is closed while PGOOD is low, and only the two synchroniser flops run.
-     - ``system`` at tt prints ``i_own_before_pgood_ua``, the current into the VOUT blocks (detector, clamp, monitor and FSM) over the 10 us before PGOOD, as the pump's output current less the load and the charging of VOUT. ``fsm_supply`` prints the FSM's own current before PGOOD, while calibrating and after LOCK (8-clock build only so far, listed as pending). ``system`` at ss_cold waits for the corner work.
+     - ``system`` at tt prints ``i_own_before_pgood_ua``, the current into the VOUT blocks (detector, clamp, monitor and FSM) over the 10 us before PGOOD, as the pump's output current less the load and the charging of VOUT. ``fsm_supply`` prints the FSM's own current before PGOOD, while calibrating and after LOCK: 0.039, 0.317 and 0.039 uA at tt and 0.078, 0.530 and 0.077 uA at ff_hot on the 256-clock build (run by hand). The calibrating current is above the plan's 0.3 uA and ss_cold is not run yet, both listed as pending. ``system`` at ss_cold waits for the corner work.
    * - R8
      - The whole-circuit run of about 1.1 ms with about 1100 devices may take 20 to 60 minutes a corner.
      - major
