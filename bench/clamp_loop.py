@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import phase_margin  # noqa: E402
+from measure import phase_margin, unity_gain_frequency  # noqa: E402
 
 
 def main():
@@ -22,10 +22,7 @@ def main():
 
     # no crossover means no margin figure, so the row fails rather than passing on a guess
     margin = phase_margin(freq, gain)
-    log_gain = np.log10(np.abs(gain))
-    i = int(np.nonzero((log_gain[:-1] >= 0) & (log_gain[1:] < 0))[0][0])
-    fraction = log_gain[i] / (log_gain[i] - log_gain[i + 1])
-    ugf = 10 ** (np.log10(freq[i]) + fraction * (np.log10(freq[i + 1]) - np.log10(freq[i])))
+    ugf = unity_gain_frequency(freq, gain)
     print(f"ugf_hz = {ugf:.4g}")
     print(f"pm_deg = {margin:.2f}")
     return 0

@@ -1,7 +1,7 @@
 """Waveform measurements shared by the benches' scripts."""
 from measure.wrdata import read_wrdata
 from measure.periodic import amplitude_frequency, cycle_average, oscillation_start
-from measure.response import phase_margin, settling_time, thresholds
+from measure.response import phase_margin, settling_time, thresholds, unity_gain_frequency
 
 __all__ = [
     "read_wrdata",
@@ -11,4 +11,5 @@ __all__ = [
     "thresholds",
     "phase_margin",
     "settling_time",
+    "unity_gain_frequency",
 ]

@@ -36,13 +36,10 @@ def thresholds(t, level, output, logic_threshold):
     return float(rising_threshold), float(falling_threshold)
 
 
-def phase_margin(freq, loop_gain_complex):
-    """Phase margin in degrees, 180 plus the loop-gain phase at unity gain.
+def _unity_crossings(freq, loop_gain_complex):
+    """Checked log frequency, log gain and unwrapped phase, and the unity-gain crossings.
 
-    The loop gain T is the one of a closed loop 1 / (1 + T), so its phase
-    starts near 0 at low frequency and is unwrapped from there. Unity gain is
-    found on log frequency. With several crossings the least margin is
-    returned. Raises ValueError if the gain never crosses unity.
+    Each crossing is (index, fraction) on log frequency between points index and index + 1.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(loop_gain_complex, dtype=complex)
@@ -58,15 +55,37 @@ def phase_margin(freq, loop_gain_complex):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360.0 * np.round(phase[0] / 360.0)
 
-    margins = []
+    crossings = []
     for i in range(len(freq) - 1):
         if (log_gain[i] >= 0) != (log_gain[i + 1] >= 0):
-            fraction = log_gain[i] / (log_gain[i] - log_gain[i + 1])
-            crossing_phase = phase[i] + fraction * (phase[i + 1] - phase[i])
-            margins.append(180.0 + crossing_phase)
-    if not margins:
+            crossings.append((i, log_gain[i] / (log_gain[i] - log_gain[i + 1])))
+    if not crossings:
         raise ValueError("loop gain never crosses unity")
+    return log_freq, phase, crossings
+
+
+def phase_margin(freq, loop_gain_complex):
+    """Phase margin in degrees, 180 plus the loop-gain phase at unity gain.
+
+    The loop gain T is the one of a closed loop 1 / (1 + T), so its phase
+    starts near 0 at low frequency and is unwrapped from there. Unity gain is
+    found on log frequency. With several crossings the least margin is
+    returned. Raises ValueError if the gain never crosses unity.
+    """
+    _, phase, crossings = _unity_crossings(freq, loop_gain_complex)
+    margins = [180.0 + phase[i] + fraction * (phase[i + 1] - phase[i])
+               for i, fraction in crossings]
     return float(min(margins))
+
+
+def unity_gain_frequency(freq, loop_gain_complex):
+    """Frequency of the first unity-gain crossing, interpolated on log frequency.
+
+    Raises ValueError if the gain never crosses unity.
+    """
+    log_freq, _, crossings = _unity_crossings(freq, loop_gain_complex)
+    i, fraction = crossings[0]
+    return float(10 ** (log_freq[i] + fraction * (log_freq[i + 1] - log_freq[i])))
 
 
 def settling_time(t, v, t_step, tolerance):

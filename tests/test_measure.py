@@ -8,7 +8,8 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import (amplitude_frequency, cycle_average, oscillation_start,  # noqa: E402
-                     phase_margin, read_wrdata, settling_time, thresholds)
+                     phase_margin, read_wrdata, settling_time, thresholds,
+                     unity_gain_frequency)
 
 PERIOD = 0.5e-6
 FREQUENCY = 1 / PERIOD
@@ -236,6 +237,21 @@ def test_phase_margin_no_crossing():
         phase_margin(freq, 0.5 / (1 + 1j * freq / 1e3))
     with pytest.raises(ValueError):
         phase_margin(freq[:-1], two_pole(freq, 1e6))
+
+
+@pytest.mark.parametrize("second_pole", [1e6, 3e6])
+def test_unity_gain_frequency_two_pole(second_pole):
+    freq = np.logspace(1, 9, 801)
+    crossing = brentq(lambda f: abs(two_pole(f, second_pole)) - 1, 1e4, 1e9)
+    assert unity_gain_frequency(freq, two_pole(freq, second_pole)) == pytest.approx(crossing, rel=0.01)
+
+
+def test_unity_gain_frequency_no_crossing():
+    freq = np.logspace(1, 6, 101)
+    with pytest.raises(ValueError):
+        unity_gain_frequency(freq, 0.5 / (1 + 1j * freq / 1e3))
+    with pytest.raises(ValueError):
+        unity_gain_frequency(freq, np.full(freq.shape, np.nan))
 
 
 # settling_time
