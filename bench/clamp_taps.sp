@@ -2,6 +2,7 @@ clamp_taps: oscillator, pump and every VOUT block with each tap forced in turn
 .include $ROOT/bench/coils.inc
 .include $ROOT/bench/kick.inc
 .include $ROOT/bench/tap_drive.inc
+.include $ROOT/bench/load.inc
 .param vdd=0.3 iload=0.1u tap0=0 tap1=0 tap2=0
 xosc VIN LA LB PHA PHB 0 esro
 xpump VIN PHA PHB BYP0 BYP1 BYP2 VOUT 0 pump
@@ -10,7 +11,7 @@ xpgood VOUT PGOOD 0 pgood
 xsampler VOUT 0 0 0 HA HB 0 sampler
 xcomparator VOUT HB HA 0 CMP 0 comparator
 cload VOUT 0 20p
-iload VOUT 0 {iload}
+xsink VOUT 0 sink current={iload}
 
 * tap inputs through 10 kohm, tied in VOUT's range by the buffers
 rt0 tapin0 BYP0IN 10k

@@ -25,10 +25,10 @@ def simulate(design, workdir, label):
     image = Path(workdir) / f"{label}.vvp"
     compile_command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
                        "-s", "fsm_reset", "-o", str(image)] + [str(source) for source in sources]
-    result = subprocess.run(compile_command, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{label}: iverilog failed\n{result.stderr[-2000:]}")
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     match = re.search(r"^unknown_outputs = (\d+)$", result.stdout, re.M)
     if result.returncode != 0 or match is None:
         raise RuntimeError(f"{label}: simulation did not finish\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

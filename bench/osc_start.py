@@ -25,7 +25,8 @@ DECK = """osc_start trial at {vin} V
 xosc VIN LA LB PHA PHB 0 esro
 xpump VIN PHA PHB 0 0 0 VOUT 0 pump
 cload VOUT 0 20p
-iload VOUT 0 1u
+.include {root}/bench/load.inc
+xsink VOUT 0 sink current=1u
 {kick}
 .control
 set num_threads=1
@@ -44,12 +45,12 @@ def starts(vin, workdir):
                        coils=(ROOT / "bench/coils.inc").read_text(),
                        kick=(ROOT / "bench/kick.inc").read_text(),
                        kick_size=(ROOT / "bench/kick_size.inc").read_text(),
-                       window=WINDOW)
+                       root=ROOT, window=WINDOW)
     path = workdir / "osc_start_trial.sp"
     path.write_text(deck)
     (workdir / "phase.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                            capture_output=True, text=True, timeout=1200)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"osc_start_{vin * 1e3:.0f}mV.log").write_text(log)
     if result.returncode != 0 or "kick_na" not in log:

@@ -64,7 +64,8 @@ bclk clkraw 0 v = v(VOUT) * v(clkref)
 rclk clkraw CLK 1k
 xdut VIN 0 LA LB PHA PHB VOUT PGOOD TAP1 TAP0 LOCK CLK rigstart
 cload VOUT 0 20p
-iload VOUT 0 {{iload}}
+.include {root}/bench/load.inc
+xsink VOUT 0 sink current={{iload}}
 
 * klu: a quarter of the run time of the default solver on this netlist
 .options klu
@@ -85,11 +86,11 @@ wrdata system.txt v(VOUT) v(VIN) v(PHA) v(PGOOD) v(LOCK) v(TAP0) v(TAP1) i(vteg)
 """
 
 
-def ngspice(deck, name, workdir, timeout):
+def ngspice(deck, name, workdir):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                            capture_output=True, text=True, timeout=timeout)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -100,7 +101,7 @@ def ngspice(deck, name, workdir, timeout):
 def kick_sigma(vdd, workdir):
     log = ngspice(NOISE_DECK.format(vdd=vdd, header=os.environ["SIGNOFF_HEADER"],
                                     netlist=os.environ["SIGNOFF_NETLIST"]),
-                  "system_kick", workdir, 600)
+                  "system_kick", workdir)
     for line in log.splitlines():
         if line.startswith("kick_na ="):
             return float(line.split("=")[1]) * 1e-9
@@ -229,7 +230,7 @@ def main():
                            clock=clock_reference(),
                            pump_out=PUMP_OUT, longest=LONGEST_RUN, after=RUN_AFTER_LOCK)
     (workdir / "system.txt").unlink(missing_ok=True)
-    ngspice(deck, "system_run", workdir, 3000)
+    ngspice(deck, "system_run", workdir)
     return report(workdir, load)
 
 

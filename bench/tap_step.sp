@@ -2,6 +2,7 @@ tap_step: pump settling after a tap step, 13 to 11 and 11 to 13 stages
 .include $ROOT/bench/coils.inc
 .include $ROOT/bench/kick.inc
 .include $ROOT/bench/tap_drive.inc
+.include $ROOT/bench/load.inc
 .param vdd=0.2 iload=1u
 xosc VIN LA LB PHA PHB 0 esro
 xpump VIN PHA PHB BYP0 BYP1 BYP2 VOUT 0 pump
@@ -10,7 +11,7 @@ xpgood VOUT PGOOD 0 pgood
 xsampler VOUT 0 0 0 HA HB 0 sampler
 xcomparator VOUT HB HA 0 CMP 0 comparator
 cload VOUT 0 20p
-iload VOUT 0 {iload}
+xsink VOUT 0 sink current={iload}
 
 * 11 stages from 400 us to 800 us
 vt0 tapin0 0 pwl(0 0 400u 0 400.01u 1.8 800u 1.8 800.01u 0)

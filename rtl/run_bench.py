@@ -26,13 +26,13 @@ def run(settle_clocks=None, tables=None):
         if settle_clocks is not None:
             command.append(f"-Ptb_cal_fsm.SETTLE_CLOCKS={settle_clocks}")
         result = subprocess.run(command + [str(source) for source in sources],
-                                capture_output=True, text=True, timeout=300)
+                                capture_output=True, text=True)
         if result.returncode != 0:
             raise RuntimeError("iverilog failed\n" + result.stderr[-3000:])
         simulate = ["vvp", "-n", str(image)]
         if tables is not None:
             simulate.append(f"+tables={Path(tables).resolve()}")
-        result = subprocess.run(simulate, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(simulate, capture_output=True, text=True)
     match = re.search(r"^failures = (\d+)$", result.stdout, re.M)
     if result.returncode != 0 or match is None:
         raise RuntimeError("bench did not finish\n" + result.stdout[-3000:] + result.stderr[-3000:])

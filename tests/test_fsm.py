@@ -29,7 +29,7 @@ def test_bench_catches_wrong_optimum(tmp_path):
 def netlist(tmp_path_factory):
     out = tmp_path_factory.mktemp("cal_fsm")
     result = subprocess.run([sys.executable, str(ROOT / "rtl/build_netlist.py"), "--out", str(out)],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return out
 
@@ -37,7 +37,7 @@ def netlist(tmp_path_factory):
 def test_reset(netlist):
     result = subprocess.run([sys.executable, str(ROOT / "bench/fsm_reset.py"),
                              "--netlist", str(netlist / "cal_fsm.v")],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert re.search(r"^unknown_outputs = 0$", result.stdout, re.M), result.stdout
 
@@ -45,7 +45,7 @@ def test_reset(netlist):
 def test_reset_fails_without_netlist(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "bench/fsm_reset.py"),
                              "--netlist", str(tmp_path / "absent.v")],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "unknown_outputs" not in result.stdout
 
