@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Whole circuit from zero charge: PGOOD time, locked tap, VOUT and input power.
 
-The run stops 130 us after LOCK. No figure is printed unless LOCK rises and
-PGOOD stays high from its rise to the end of the read window.
+The run stops 130 us after LOCK, or, with a load step (SIGNOFF_ISTEP), runs on
+for STEP_RUN after the step. No figure is printed unless LOCK rises and PGOOD
+stays high from its rise to the end of the read window (to the end of the run
+with a load step).
 """
 import os
 import re
@@ -26,13 +28,14 @@ EDGE_WINDOW = 3e-9
 EDGE_STEP = 0.5e-9
 KICK_STEP = 50e-9
 KICK_LENGTH = 10e-6
-LOAD_CAPACITANCE = 20e-12
-RESERVOIR = 2.1e-12
-PUMP_OUT = "@m.xdut.xpump.xd14.msky130_fd_pr__nfet_03v3_nvt[id]"
+STEP_RUN = 300e-6
+TOP_LEVEL = ROOT / "spice/rigstart.spice"
+PUMP = "xpump"
 # every calibration holds the reference, one trial and the final tap for a
 # settling window each at least, so an earlier LOCK means the logic went wrong
 SHORTEST_WINDOWS = 3
-NAMES = ["vout", "vin", "pha", "pgood", "lock", "tap0", "tap1", "isource", "ipump"]
+WAVES = ["v(VOUT)", "v(VIN)", "v(PHA)", "v(PGOOD)", "v(LOCK)", "v(TAP0)", "v(TAP1)", "i(vteg)"]
+NAMES = ["vout", "vin", "pha", "pgood", "lock", "tap0", "tap1", "isource"]
 
 NOISE_DECK = """system kick sizing at {vdd} V
 .include {header}
@@ -55,24 +58,29 @@ echo "kick_na = $&kick_na"
 RUN_DECK = """system from zero charge at {vdd} V and {iload} A
 .include {header}
 .include {netlist}
-.include {root}/spice/rigstart.spice
 .param vdd={vdd} iload={iload}
 {coils}
 {kick}
 {clock}
 bclk clkraw 0 v = v(VOUT) * v(clkref)
 rclk clkraw CLK 1k
-xdut VIN 0 LA LB PHA PHB VOUT PGOOD TAP1 TAP0 LOCK CLK rigstart
+
+* top level placed flat, each VOUT pin through its own probe
+{top_level}
+
 cload VOUT 0 20p
 .include {root}/bench/load.inc
 xsink VOUT 0 sink current={{iload}}
+* load step, switched on by the control block
+vstepon stepon 0 dc 0
+bstep VOUT 0 i = {istep} * v(stepon) * (1 - exp(-max(v(VOUT), 0) / 20m))
 
-* klu: a quarter of the run time of the default solver on this netlist
-.options klu
+* klu: a quarter of the run time of the default solver on this netlist; bypass: 5 % less
+.options klu bypass=1
 
 .control
 set num_threads=1
-save v(VOUT) v(VIN) v(PHA) v(PGOOD) v(LOCK) v(TAP0) v(TAP1) i(vteg) {pump_out}
+save {waves}
 stop when v(LOCK) > 0.75
 tran 10n {longest}
 let last = length(time) - 1
@@ -80,10 +88,20 @@ let tend = time[last] + {after}
 delete all
 stop when time > $&tend
 resume
-wrdata system.txt v(VOUT) v(VIN) v(PHA) v(PGOOD) v(LOCK) v(TAP0) v(TAP1) i(vteg) {pump_out}
+{step}
+rusage all
+wrdata system.txt {waves}
 .endc
 .end
 """
+
+STEP_CONTROL = """let tstep = time[length(time) - 1]
+let tend = tstep + {run}
+echo "t_step_us = $&tstep"
+alter vstepon dc=1
+delete all
+stop when time > $&tend
+resume"""
 
 
 def ngspice(deck, name, workdir):
@@ -140,6 +158,41 @@ def clock_reference():
     return f"vclkref clkref 0 pwl({text}) r=0"
 
 
+def flat_top_level():
+    """Instances of the top level with VSS on ground and a probe in every VOUT pin.
+
+    The pump's devices are renumbered by extraction, so the currents of the
+    VOUT domain are read at the blocks' pins. Returns the netlist lines and the
+    probe names, the pump's first.
+    """
+    lines = TOP_LEVEL.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt rigstart"))
+    end = next(i for i, line in enumerate(lines) if i > start and line.lower().startswith(".ends"))
+    netlist, probes = [], []
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        instance = fields[0]
+        last_node = next((i for i, field in enumerate(fields) if "=" in field), len(fields)) - 1
+        nodes = ["0" if node == "VSS" else node for node in fields[1:last_node]]
+        if "VOUT" in nodes:
+            probe = f"vprobe_{instance}"
+            pin = f"VOUT_{instance}"
+            nodes = [pin if node == "VOUT" else node for node in nodes]
+            # positive current leaves the pump into VOUT and enters every other block from it
+            if instance == PUMP:
+                netlist.append(f"{probe} {pin} VOUT 0")
+                probes.insert(0, probe)
+            else:
+                netlist.append(f"{probe} VOUT {pin} 0")
+                probes.append(probe)
+        netlist.append(" ".join([instance, *nodes, *fields[last_node:]]))
+    if not probes or probes[0] != f"vprobe_{PUMP}" or len(probes) < 2:
+        raise RuntimeError("the top level has no pump or no VOUT block to probe")
+    return "\n".join(netlist), probes
+
+
 def settle_clocks():
     source = (ROOT / "rtl/cal_fsm.sv").read_text()
     match = re.search(r"parameter int SETTLE_CLOCKS = (\d+)", source)
@@ -155,19 +208,18 @@ def first_high(t, signal, supply, after=0.0):
     return float(t[np.argmax(high)])
 
 
-def own_current(t, wave, start, stop):
-    """Current into the VOUT blocks: pump output less load and charging of the VOUT capacitance."""
-    # ngspice repeats a time point at breakpoints, which np.gradient cannot take
-    t, index = np.unique(t, return_index=True)
-    wave = {name: values[index] for name, values in wave.items()}
-    charging = (LOAD_CAPACITANCE + RESERVOIR) * np.gradient(wave["vout"], t)
-    load = float(os.environ.get("SIGNOFF_ILOAD", "1e-6"))
-    return cycle_average(t, wave["ipump"] - charging - load, wave["pha"], start, stop)
+def own_current(t, wave, blocks, start, stop):
+    """Current into the VOUT blocks, the sum of their probes, averaged over whole cycles."""
+    total = sum(wave[name] for name in blocks)
+    return cycle_average(t, total, wave["pha"], start, stop)
 
 
-def report(workdir, load):
-    wave = read_wrdata(workdir / "system.txt", NAMES)
+def report(workdir, load, probes, step):
+    blocks = [probe for probe in probes if probe != f"vprobe_{PUMP}"]
+    wave = read_wrdata(workdir / "system.txt", NAMES + probes)
     t, vout = wave["x"], wave["vout"]
+    print(f"vout_start_v = {vout[0]:.4f}")
+    print(f"vout_lowest_v = {vout.min():.4f}")
 
     t_pgood = first_high(t, wave["pgood"], vout)
     if t_pgood is None:
@@ -175,7 +227,7 @@ def report(workdir, load):
         return 1
     print(f"t_pgood_us = {t_pgood * 1e6:.2f}")
     print(f"vout_at_pgood_v = {np.interp(t_pgood, t, vout):.4f}")
-    print(f"i_own_before_pgood_ua = {own_current(t, wave, t_pgood - 10e-6, t_pgood) * 1e6:.3f}")
+    print(f"i_own_before_pgood_ua = {own_current(t, wave, blocks, t_pgood - 10e-6, t_pgood) * 1e6:.3f}")
 
     t_lock = first_high(t, wave["lock"], vout, after=t_pgood)
     if t_lock is None:
@@ -190,10 +242,12 @@ def report(workdir, load):
     if t_read > t[-1]:
         print("the run ends inside the read window", file=sys.stderr)
         return 1
-    span = (t >= t_pgood) & (t <= t_read)
+    span = (t >= t_pgood) & (t <= (t[-1] if step else t_read))
     if np.any(wave["pgood"][span] < vout[span] / 2):
-        print("PGOOD fell between its rise and the end of the read window", file=sys.stderr)
+        print("PGOOD fell after its rise", file=sys.stderr)
         return 1
+    print(f"vout_calibrating_lowest_v = {vout[(t >= t_pgood) & (t <= t_lock)].min():.4f}")
+    print(f"i_own_calibrating_ua = {own_current(t, wave, blocks, t_pgood, t_lock) * 1e6:.3f}")
 
     before = t <= t_lock
     tap = int(wave["tap1"][before][-1] > vout[before][-1] / 2) * 2 \
@@ -205,12 +259,23 @@ def report(workdir, load):
     print(f"vout_v = {vout_read:.4f}")
     print(f"pin_uw = {power_in * 1e6:.2f}")
     print(f"eff_pct = {100 * vout_read * load / power_in:.3f}")
-    print(f"i_own_locked_ua = {own_current(t, wave, t_lock, t_read) * 1e6:.3f}")
+    print(f"i_own_locked_ua = {own_current(t, wave, blocks, t_lock, t_read) * 1e6:.3f}")
+    for probe in blocks:
+        block = probe.removeprefix("vprobe_x")
+        current = cycle_average(t, wave[probe], wave["pha"], t_lock, t_read)
+        print(f"i_{block}_locked_ua = {current * 1e6:.3f}")
 
     if t_lock + LATE_READ + READ_WINDOW <= t[-1]:
         late = cycle_average(t, vout, wave["pha"], t_lock + LATE_READ,
                              t_lock + LATE_READ + READ_WINDOW)
         print(f"vout_drift_mv = {(late - vout_read) * 1e3:.2f}")
+
+    if step:
+        t_step = t[-1] - STEP_RUN
+        after_step = t > t_step
+        stepped = cycle_average(t, vout, wave["pha"], t[-1] - READ_WINDOW, t[-1])
+        print(f"vout_after_step_v = {stepped:.4f}")
+        print(f"vout_after_step_lowest_v = {vout[after_step].min():.4f}")
     return 0
 
 
@@ -218,20 +283,25 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     load = float(os.environ.get("SIGNOFF_ILOAD", "1e-6"))
+    step = float(os.environ.get("SIGNOFF_ISTEP", "0"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     sigma = kick_sigma(vdd, workdir)
     print(f"kick_na = {sigma * 1e9:.1f}")
-    deck = RUN_DECK.format(vdd=vdd, iload=load, root=ROOT,
+    top_level, probes = flat_top_level()
+    waves = " ".join(WAVES + [f"i({probe})" for probe in probes])
+    deck = RUN_DECK.format(vdd=vdd, iload=load, istep=step, root=ROOT,
                            header=os.environ["SIGNOFF_HEADER"],
                            netlist=os.environ["SIGNOFF_NETLIST"],
                            coils=(ROOT / "bench/coils.inc").read_text(),
                            kick=kick_sources(sigma, seed),
                            clock=clock_reference(),
-                           pump_out=PUMP_OUT, longest=LONGEST_RUN, after=RUN_AFTER_LOCK)
+                           top_level=top_level, waves=waves,
+                           step=STEP_CONTROL.format(run=STEP_RUN) if step else "",
+                           longest=LONGEST_RUN, after=RUN_AFTER_LOCK)
     (workdir / "system.txt").unlink(missing_ok=True)
     ngspice(deck, "system_run", workdir)
-    return report(workdir, load)
+    return report(workdir, load, probes, step)
 
 
 if __name__ == "__main__":
