@@ -1,14 +1,22 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all fsm sizing test signoff system benches clean
+.PHONY: all fsm layout layout-plot sizing test signoff system benches clean
 
-all: fsm
+all: fsm layout
 
 fsm: build/cal_fsm/cal_fsm.spice
 
 build/cal_fsm/cal_fsm.spice: rtl/cal_fsm.sv rtl/cal_fsm.tcl rtl/build_netlist.py
 	$(PYTHON) rtl/build_netlist.py
+
+layout: build/gds/pump.gds
+
+build/gds/pump.gds: layout/pump.py
+	$(PYTHON) layout/pump.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
 
 sizing:
 	$(PYTHON) sizing/gmid.py
@@ -16,7 +24,7 @@ sizing:
 test: fsm
 	$(PYTHON) -m pytest -q tests
 
-signoff: fsm
+signoff: fsm layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 system: fsm

@@ -44,20 +44,4 @@ XS3 N3 BYP1 VIN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 XS4 N4 BYP1 VIN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XS5 N5 BYP2 VIN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XS6 N6 BYP2 VIN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire load estimate
-CW1 N1 VSS 40f
-CW2 N2 VSS 40f
-CW3 N3 VSS 40f
-CW4 N4 VSS 40f
-CW5 N5 VSS 40f
-CW6 N6 VSS 40f
-CW7 N7 VSS 40f
-CW8 N8 VSS 40f
-CW9 N9 VSS 40f
-CW10 N10 VSS 40f
-CW11 N11 VSS 40f
-CW12 N12 VSS 40f
-CW13 N13 VSS 40f
-CWOUT VOUT VSS 100f
 .ends pump
