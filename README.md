@@ -35,8 +35,11 @@ The limits are the specification's.
 | Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.907 V | 1.872 V | 1.901 V |
 | Clamp loop phase margin (clamp_stability) | at least 45 deg | 91.0 deg | 88.2 deg | 93.7 deg |
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
+| Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Every figure is from the schematic with estimated wire loads, in the whole sign-off run `signoff run signoff/rigstart.toml` of commit 7206b95. The system runs locked TAP = 1 (9 stages) at tt and TAP = 3 (13 stages) at ss_cold and ff_hot, 1376, 848 and 826 us after the step, and VOUT 100 us after the read window was within 7.3 mV of the read. The system bench took about 59 CPU-minutes at tt, where the calibration tried three taps, and about 36 at the other corners, above the plan's budget of 30 (see the design review, finding R8).
+The pump row comes from the extracted pump (`signoff sim signoff/pump.toml pump_drive`, commit 7541c46), and the layout, its budgets and its checks are described in the document Pump layout. Every other figure is from the schematic with estimated wire loads, in the whole sign-off run `signoff run signoff/rigstart.toml` of commit 7206b95. The system runs locked TAP = 1 (9 stages) at tt and TAP = 3 (13 stages) at ss_cold and ff_hot, 1376, 848 and 826 us after the step, and VOUT 100 us after the read window was within 7.3 mV of the read. The system bench took about 59 CPU-minutes at tt, where the calibration tried three taps, and about 36 at the other corners, above the plan's budget of 30 (see the design review, finding R8).
+
+Since then the pump carries its layout key in `signoff/rigstart.toml`, so the whole-circuit benches simulate the extracted pump. Of those, only osc_start has been rerun, at tt, and gave 86.7 mV.
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
@@ -49,6 +52,11 @@ The whole-circuit start-up at tt (zero charge, step to 200 mV, 20 pF and 1 uA) p
 The benches that no row of the specification uses (tap_step, diode, clamp_iv, clamp_edge, monitor, comparator_offset) run at tt with
 
     make benches
+
+The pump's layout is written to `build/gds/pump.gds`, and its picture with area and extracted wiring capacitance to `doc/pump_layout.png`, with
+
+    make layout
+    make layout-plot
 
 The tests, the build and the whole sign-off, as CI runs them:
 
@@ -65,8 +73,9 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 wit
 | spice/ | one block a file, the top level `rigstart.spice` and the coil model |
 | bench/ | ngspice decks and the scripts that read their waveforms |
 | rtl/ | SystemVerilog of the calibration FSM, its Icarus benches and its synthesis |
+| layout/ | gdstk script of the pump and its plot |
 | sizing/ | gm/ID and delay tables (`make sizing`) |
 | measure/ | waveform measurements used by the benches |
-| tests/ | pytest; tests/cases holds inputs written here |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | configuration, the copied limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, pump layout |
