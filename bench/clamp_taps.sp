@@ -8,7 +8,7 @@ xosc VIN LA LB PHA PHB 0 esro
 xpump VIN PHA PHB BYP0 BYP1 BYP2 VOUT 0 pump
 xclamp VOUT 0 clamp
 xpgood VOUT PGOOD 0 pgood
-xsampler VOUT 0 0 0 HA HB 0 sampler
+xsampler VOUT 0 0 0 0 HA HB 0 sampler
 xcomparator VOUT HB HA 0 CMP 0 comparator
 cload VOUT 0 20p
 xsink VOUT 0 sink current={iload}

@@ -10,7 +10,7 @@ module fsm_reset;
   wire [1:0] TAP;
   wire LOCK;
   wire [2:0] BYP;
-  wire RST, SMPA, SMPB, CMPCLK;
+  wire RST, SMPA, SMPB, MARGIN, CMPCLK;
 
   cal_fsm dut (
       .CLK(CLK),
@@ -22,17 +22,18 @@ module fsm_reset;
       .RST(RST),
       .SMPA(SMPA),
       .SMPB(SMPB),
+      .MARGIN(MARGIN),
       .CMPCLK(CMPCLK)
   );
 
   always #500 CLK = ~CLK;
 
-  wire [9:0] outputs = {TAP, LOCK, BYP, RST, SMPA, SMPB, CMPCLK};
-  logic [9:0] unknown = '0;
+  wire [10:0] outputs = {TAP, LOCK, BYP, RST, SMPA, SMPB, MARGIN, CMPCLK};
+  logic [10:0] unknown = '0;
 
   // every bit that is ever X or Z from the first check on counts once
   task automatic check();
-    for (int i = 0; i < 10; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
+    for (int i = 0; i < 11; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
   endtask
 
   initial begin

@@ -18,7 +18,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELL_SPICE = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 PORTS = ["CLK", "PGOOD", "CMP", "TAP0", "TAP1", "LOCK", "BYP0", "BYP1", "BYP2",
-         "RST", "SMPA", "SMPB", "CMPCLK", "VOUT", "VSS"]
+         "RST", "SMPA", "SMPB", "MARGIN", "CMPCLK", "VOUT", "VSS"]
 SUPPLIES = {"VPWR": "VOUT", "VPB": "VOUT", "VGND": "VSS", "VNB": "VSS"}
 WIRE_LOAD_FF = 2.0
 JUNCTION_EXTENSION_UM = 0.29

@@ -2,16 +2,21 @@
 
 module tb_cal_fsm;
 
-  parameter int SETTLE_CLOCKS = 256;
-  localparam int CLEAR_CLOCKS = 2;
-  localparam int HOLD_CLOCKS = 4;
+  parameter int SETTLE_CLOCKS = 128;
+  localparam int CLEAR_CLOCKS = 1;
+  localparam int HOLD_CLOCKS = 2;
+  localparam int DIVIDE = 2;
   localparam real PERIOD = 1000.0;
   localparam real STEP = 100.0;
   // the pump settles to 0.2 % of a step within one window
-  localparam real TIME_CONSTANT = SETTLE_CLOCKS * PERIOD / 6.4;
-  // a trial must beat the reference by more than this to be accepted, so a tie restores
-  localparam real TIE_MARGIN = 1e-3;
-  localparam int LOCK_TIMEOUT = 6 * (SETTLE_CLOCKS + 20);
+  localparam real TIME_CONSTANT = SETTLE_CLOCKS * DIVIDE * PERIOD / 6.4;
+  localparam real FILTER = 2700.0;
+  // divider B against A: above by the abort step while it tracks, below by the margin with MARGIN
+  localparam real ABORT_STEP = 0.03;
+  localparam real ACCEPT_MARGIN = 0.012;
+  // a fall is seen at the next strobe and acted on one state clock later
+  localparam real CHECK_LATENCY = 3 * DIVIDE * PERIOD + FILTER;
+  localparam int LOCK_TIMEOUT = 6 * DIVIDE * (SETTLE_CLOCKS + 20);
 
   logic CLK = 1'b0;
   logic PGOOD = 1'b0;
@@ -19,7 +24,7 @@ module tb_cal_fsm;
   logic [1:0] TAP;
   logic LOCK;
   logic [2:0] BYP;
-  logic RST, SMPA, SMPB, CMPCLK;
+  logic RST, SMPA, SMPB, MARGIN, CMPCLK;
 
   cal_fsm #(
       .SETTLE_CLOCKS(SETTLE_CLOCKS),
@@ -38,11 +43,14 @@ module tb_cal_fsm;
     $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
   endfunction
 
-  // behavioural pump, VOUT per tap (index is TAP, 7 to 13 stages)
+  // behavioural pump, VOUT per tap (index is TAP, 7 to 13 stages), and the sense filter
   real table_vout[4];
   real vout = 0.0;
+  real sensed = 0.0;
   real hold_a = 0.0;
   real hold_b = 0.0;
+  real ratio_b = 1.0;
+  real slope = 0.0;
 
   function automatic int bypass_tap(input logic [2:0] bypass);
     case (bypass)
@@ -56,24 +64,54 @@ module tb_cal_fsm;
 
   always #(STEP) begin
     int pump_tap;
+    real next;
     pump_tap = bypass_tap(BYP);
-    if (pump_tap >= 0)
-      vout = vout + (table_vout[pump_tap] - vout) * (1.0 - $exp(-STEP / TIME_CONSTANT));
+    if (pump_tap >= 0) begin
+      next = vout + (table_vout[pump_tap] - vout) * (1.0 - $exp(-STEP / TIME_CONSTANT));
+      if ((vout - next) / STEP > slope) slope = (vout - next) / STEP;
+      vout = next;
+    end
+    sensed = sensed + (vout - sensed) * (1.0 - $exp(-STEP / FILTER));
   end
 
-  always @(negedge SMPA) hold_a = vout;
-  always @(negedge SMPB) hold_b = vout;
+  always @(negedge SMPA) hold_a = sensed;
+  always @(negedge SMPB) hold_b = sensed;
+  always @(negedge RST) if (SMPB) ratio_b = MARGIN ? 1.0 - ACCEPT_MARGIN : 1.0 + ABORT_STEP;
 
-  // comparator, unknown until 200 ns after its clock
+  // comparator, unknown until 200 ns after its clock. HB tracks the filter while SMPB is high.
   always @(posedge CMPCLK) begin
+    real divided;
+    divided = (SMPB ? sensed : hold_b) * ratio_b;
     CMP = 1'bx;
-    #200 CMP = hold_b > hold_a + TIE_MARGIN;
+    #200 CMP = divided > hold_a;
   end
 
-  // protocol monitor, sampled mid-period
+  // abort record: VOUT and reference when the tap comes back in the middle of a trial
+  real abort_drop = -1.0;
+  real abort_allowed = 0.0;
+  real trial_start = 0.0;
+  real abort_after = 0.0;
+  int last_bypass_tap = 3;
+
+  always @(BYP) begin
+    int now_tap;
+    now_tap = bypass_tap(BYP);
+    if (now_tap < last_bypass_tap) begin
+      trial_start = $realtime;
+      slope = 0.0;
+    end else if (now_tap > last_bypass_tap &&
+                 $realtime - trial_start < DIVIDE * SETTLE_CLOCKS * PERIOD) begin
+      abort_drop = hold_a - vout;
+      abort_allowed = ABORT_STEP * hold_a + slope * CHECK_LATENCY;
+      abort_after = $realtime - trial_start;
+    end
+    last_bypass_tap = now_tap;
+  end
+
+  // protocol monitor, sampled mid-period; counts are CLK periods
   logic [1:0] last_tap;
-  logic last_smpa, last_smpb, last_cmpclk, last_lock, last_pgood;
-  int tap_age, sample_length, strobe_length, since_smpb_fall;
+  logic last_smpa, last_smpb, last_rst, last_margin, last_cmpclk, last_lock, last_pgood;
+  int tap_age, clear_length, hold_length, strobe_length, strobe_gap, since_smpb_fall;
   int visited[$];
   int gated_edges_after_lock;
   logic reset_seen = 1'b0;
@@ -83,71 +121,96 @@ module tb_cal_fsm;
 
   always @(negedge CLK) begin
     if (!PGOOD || !last_pgood || reset_seen) begin
-      if (!PGOOD && {TAP, BYP, RST, SMPA, SMPB, CMPCLK, LOCK} !== {2'd3, 3'b000, 5'b00000})
+      if (!PGOOD && {TAP, BYP, RST, SMPA, SMPB, MARGIN, CMPCLK, LOCK} !== {2'd3, 3'b000, 6'b000000})
         fail("outputs not at their reset values while PGOOD is low");
       tap_age = 0;
-      sample_length = 0;
+      clear_length = 0;
+      hold_length = 0;
       strobe_length = 0;
+      strobe_gap = 1000;
       since_smpb_fall = 1000;
       if (!PGOOD || reset_seen) visited.delete();
       if (visited.size() == 0) visited.push_back(3);
       reset_seen = 1'b0;
     end else begin
-      if (^{TAP, BYP, RST, SMPA, SMPB, CMPCLK, LOCK, CMP} === 1'bx)
-        fail($sformatf("unknown output %b", {TAP, BYP, RST, SMPA, SMPB, CMPCLK, LOCK, CMP}));
+      if (^{TAP, BYP, RST, SMPA, SMPB, MARGIN, CMPCLK, LOCK, CMP} === 1'bx)
+        fail($sformatf("unknown output %b", {TAP, BYP, RST, SMPA, SMPB, MARGIN, CMPCLK, LOCK, CMP}));
       if (bypass_tap(BYP) != int'(TAP)) fail($sformatf("BYP %b does not decode TAP %0d", BYP, TAP));
 
       if (TAP != last_tap) begin
         if (TAP - last_tap != 2'd1 && last_tap - TAP != 2'd1)
           fail($sformatf("tap jumped from %0d to %0d", last_tap, TAP));
-        if (SMPA || SMPB || last_smpa || last_smpb) fail("tap moved during or right after a sample");
+        if (SMPA || last_smpa || RST || last_rst) fail("tap moved during sample A or a clear");
+        if (MARGIN && TAP < last_tap) fail("tap stepped down during the final sample");
         if (last_lock) fail("tap moved after lock");
         tap_age = 0;
         visited.push_back(TAP);
       end else tap_age++;
 
-      if (SMPA && SMPB) fail("SMPA and SMPB together");
       if (RST && !(SMPA || SMPB)) fail("RST without a sample switch");
-      if ((SMPA && !last_smpa || SMPB && !last_smpb) && tap_age < SETTLE_CLOCKS)
-        fail($sformatf("sample after %0d clocks of settling", tap_age));
-      if (SMPA || SMPB) begin
-        if (RST != (sample_length < CLEAR_CLOCKS)) fail("RST out of place in a sample");
-        sample_length++;
-      end else if (last_smpa || last_smpb) begin
-        if (sample_length != CLEAR_CLOCKS + HOLD_CLOCKS)
-          fail($sformatf("sample lasted %0d clocks", sample_length));
-        sample_length = 0;
+      if (MARGIN && SMPA) fail("MARGIN during sample A");
+      if (RST && !last_rst) begin
+        if (SMPA && tap_age < DIVIDE * SETTLE_CLOCKS)
+          fail($sformatf("sample A after %0d clocks of settling", tap_age));
+        if (MARGIN && tap_age < DIVIDE * SETTLE_CLOCKS)
+          fail($sformatf("sample B after %0d clocks of settling", tap_age));
+        if (SMPA && !SMPB) fail("B does not start tracking with sample A");
+      end
+      if (MARGIN != last_margin && !RST && !(last_margin && !MARGIN && !CMPCLK))
+        fail("MARGIN moved outside a clear or the read");
+      if (RST) clear_length++;
+      else if (last_rst) begin
+        if (clear_length != DIVIDE * CLEAR_CLOCKS) fail($sformatf("clear lasted %0d clocks", clear_length));
+        clear_length = 0;
+      end
+      if (!RST && (SMPA || MARGIN && SMPB)) hold_length++;
+      else if (!RST && (last_smpa && !SMPA || last_margin && last_smpb && !SMPB)) begin
+        if (hold_length != DIVIDE * HOLD_CLOCKS) fail($sformatf("hold lasted %0d clocks", hold_length));
+        hold_length = 0;
       end
 
       if (last_smpb && !SMPB) since_smpb_fall = 0;
       else since_smpb_fall++;
       if (CMPCLK) begin
-        if (!last_cmpclk && since_smpb_fall != 1) fail("strobe not one clock after sample B");
+        if (!last_cmpclk && MARGIN && since_smpb_fall != DIVIDE)
+          fail("final strobe not one state clock after sample B");
+        if (!last_cmpclk && !MARGIN && !SMPB) fail("early strobe while B does not track");
+        if (!last_cmpclk && strobe_gap < DIVIDE) fail("strobe without a precharge clock");
         strobe_length++;
-        if (strobe_length > 1) fail("strobe longer than one clock");
-      end else strobe_length = 0;
+        strobe_gap = 0;
+        if (strobe_length > DIVIDE) fail("strobe longer than one state clock");
+      end else begin
+        strobe_length = 0;
+        strobe_gap++;
+      end
 
-      if (LOCK && !last_lock && tap_age < SETTLE_CLOCKS)
+      if (LOCK && !last_lock && tap_age < DIVIDE * SETTLE_CLOCKS)
         fail($sformatf("lock after %0d clocks of settling", tap_age));
       if (last_lock && !LOCK) fail("lock fell while PGOOD was high");
-      if (LOCK && (RST || SMPA || SMPB || CMPCLK)) fail("sample or strobe after lock");
+      if (LOCK && (RST || SMPA || SMPB || MARGIN || CMPCLK)) fail("sample or strobe after lock");
     end
-    {last_tap, last_smpa, last_smpb, last_cmpclk, last_lock, last_pgood} =
-        {TAP, SMPA, SMPB, CMPCLK, LOCK, PGOOD};
+    {last_tap, last_smpa, last_smpb, last_rst, last_margin, last_cmpclk, last_lock, last_pgood} =
+        {TAP, SMPA, SMPB, RST, MARGIN, CMPCLK, LOCK, PGOOD};
   end
 
-  always @(posedge dut.gated_clock) if (LOCK && last_lock) gated_edges_after_lock++;
+  always @(posedge dut.state_clock) if (LOCK && last_lock) gated_edges_after_lock++;
+  always @(posedge dut.tick_clock) if (LOCK && last_lock) gated_edges_after_lock++;
 
-  // expected path of the climb, ties restore
+  // expected path of the climb: a trial that settles a step below is aborted, and one
+  // that does not beat the reference by the margin is rejected
+  int aborts;
+
   function automatic string climb(input int expected_tap);
     int tap;
     string path;
     tap = 3;
     path = "3";
+    aborts = 0;
     while (tap > 0) begin
       path = {path, $sformatf(" %0d", tap - 1)};
-      if (table_vout[tap-1] > table_vout[tap] + TIE_MARGIN) tap--;
+      if (table_vout[tap-1] * (1.0 - ACCEPT_MARGIN) > table_vout[tap]) tap--;
       else begin
+        if (table_vout[tap-1] * (1.0 + ABORT_STEP) < table_vout[tap]) aborts = 1;
         path = {path, $sformatf(" %0d", tap)};
         break;
       end
@@ -174,24 +237,34 @@ module tb_cal_fsm;
     string expected_path;
     int clocks;
     expected_path = climb(expected_tap);
+    abort_drop = -1.0;
     clocks = 0;
     while (!LOCK && clocks < LOCK_TIMEOUT) begin
       @(posedge CLK);
       clocks++;
     end
     if (!LOCK) fail($sformatf("%s: no lock within %0d clocks", name, LOCK_TIMEOUT));
-    repeat (SETTLE_CLOCKS / 2 + 4) @(posedge CLK);
+    repeat (SETTLE_CLOCKS + 4) @(posedge CLK);
     if (TAP !== 2'(expected_tap)) fail($sformatf("%s: locked TAP %0d, expected %0d", name, TAP, expected_tap));
     if (visited_path() != expected_path)
       fail($sformatf("%s: taps %s, expected %s", name, visited_path(), expected_path));
     if (gated_edges_after_lock != 0) fail($sformatf("%s: clock ran after lock", name));
+    if (aborts && abort_drop < 0.0) fail($sformatf("%s: the falling trial ran to its end", name));
+    if (!aborts && abort_drop >= 0.0) fail($sformatf("%s: a trial was aborted", name));
+    if (abort_drop > abort_allowed)
+      fail($sformatf("%s: VOUT fell %0.1f mV before the abort, more than %0.1f mV", name,
+                     1e3 * abort_drop, 1e3 * abort_allowed));
     $display("case %s: TAP = %0d after %0d clocks, taps %s", name, TAP, clocks, visited_path());
+    if (abort_drop >= 0.0)
+      $display("  aborted %0.1f us into the trial, %0.1f mV below the reference (bound %0.1f mV)",
+               abort_after / 1000.0, 1e3 * abort_drop, 1e3 * abort_allowed);
   endtask
 
   task automatic power_up(input string name, input int expected_tap);
     PGOOD = 1'b0;
     #(3.3 * PERIOD);
     vout = table_vout[3];
+    sensed = vout;
     gated_edges_after_lock = 0;
     #(0.37 * PERIOD) PGOOD = 1'b1;
     wait_lock(name, expected_tap);
@@ -232,27 +305,39 @@ module tb_cal_fsm;
     power_up("best 9", 1);
     load_table(1.52, 1.45, 1.35, 1.20);
     power_up("best 7", 0);
-    load_table(1.20, 1.30, 1.50, 1.50);
-    power_up("tie 13 and 11", 3);
-    load_table(1.30, 1.50, 1.50, 1.40);
+
+    // taps that the clamp holds equal keep the longer pump
+    load_table(1.70, 1.70, 1.70, 1.70);
+    power_up("tie under the clamp", 3);
+    load_table(1.30, 1.70, 1.70, 1.60);
     power_up("tie 11 and 9", 2);
-    load_table(1.50, 1.50, 1.42, 1.30);
-    power_up("tie 9 and 7", 1);
+    load_table(1.70, 1.707, 1.62, 1.50);
+    power_up("9 within the margin of 7", 1);
+    load_table(1.50, 1.49, 1.495, 1.40);
+    power_up("9 a little worse than 11", 2);
+
+    // 7 stages cannot hold VOUT and fall at about 30 mV/us from 1.7 V
+    load_table(0.50, 1.70, 1.60, 1.50);
+    power_up("falling trial", 1);
+    load_table(1.20, 1.30, 0.40, 1.50);
+    power_up("falling first trial", 3);
 
     // brown-out in the middle of a settling window
     load_table(1.50, 1.56, 1.45, 1.30);
     PGOOD = 1'b0;
     #(3.3 * PERIOD);
     vout = table_vout[3];
+    sensed = vout;
     PGOOD = 1'b1;
     wait (TAP == 2'd1);
-    #((SETTLE_CLOCKS / 2) * PERIOD + 130.0);
+    #((SETTLE_CLOCKS / 2 * DIVIDE) * PERIOD + 130.0);
     PGOOD = 1'b0;
     #5;
-    if ({TAP, BYP, RST, SMPA, SMPB, CMPCLK, LOCK} !== {2'd3, 3'b000, 5'b00000})
+    if ({TAP, BYP, RST, SMPA, SMPB, MARGIN, CMPCLK, LOCK} !== {2'd3, 3'b000, 6'b000000})
       fail("brown-out: outputs not reset at once");
     #(2.1 * PERIOD);
     vout = table_vout[3];
+    sensed = vout;
     PGOOD = 1'b1;
     wait_lock("brown-out and retry", 1);
 

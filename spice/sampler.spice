@@ -1,6 +1,6 @@
 * sampler: filtered VOUT sampled onto two capacitive dividers
 
-.subckt sampler VOUT RST SMPA SMPB HA HB VSS
+.subckt sampler VOUT RST SMPA SMPB MARGIN HA HB VSS
 
 * sense filter
 * 130 um of high_po is about 135 kohm and 100 x 100 um of mim about 20 pF, so tau is 2.7 us at tt
@@ -46,6 +46,18 @@ xchb HB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xclrtb TB CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclrhb HB CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* divider B imbalance
+* XCUB lifts B's ratio above A's while B tracks, by 2.8 to 3.5 % over corners (the abort step).
+* MARGIN adds XCMB and takes B's ratio 1.2 to 1.35 % below A's (the acceptance margin), which is
+* above the comparator's worst offset over 20 seeds (5.1 mV at ff_hot, 0.9 % of HA at 0.9 V) and
+* the ripple left after the filter. Sizes from a DC sweep of the divider at each corner. XCMB's
+* bottom plate is cleared with B and floats otherwise, so the switch moves no charge onto HB as
+* long as MARGIN changes only during a clear.
+xcub TB HB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcmb HB DM sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xswm DM MARGIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclrm DM CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * wire load
 cwf F VSS 5f
 cwma MA VSS 2f
@@ -59,5 +71,6 @@ cwta TA VSS 3f
 cwtb TB VSS 3f
 cwha HA VSS 4f
 cwhb HB VSS 4f
+cwdm DM VSS 2f
 
 .ends sampler
