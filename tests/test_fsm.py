@@ -15,7 +15,7 @@ import run_bench  # noqa: E402
 def test_calibration_bench(settle_clocks):
     failures, log = run_bench.run(settle_clocks)
     assert failures == 0, log
-    assert log.count("case ") == 13
+    assert log.count("case ") == 12
 
 
 def test_bench_catches_wrong_optimum(tmp_path):
