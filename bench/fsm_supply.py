@@ -25,10 +25,10 @@ CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 OUTPUTS = ["TAP1", "TAP0", "LOCK", "BYP2", "BYP1", "BYP0", "RST", "SMPA", "SMPB", "MARGIN", "CMPCLK"]
 PERIOD = 1e-6
 FIRST_RISE = 0.25e-6
-PGOOD_AT = 19.95e-6
+PGOOD_AT = 9.95e-6
 DECIDE_AFTER = 1.1e-6
-RUN_AFTER_LOCK = 30e-6
-SHORT_SETTLE_CLOCKS = 8
+RUN_AFTER_LOCK = 24e-6
+SHORT_SETTLE_CLOCKS = 4
 # D1: 50 mV below the lowest falling PGOOD threshold at ss_cold over 20 seeds (0.914 V)
 LOWEST_SUPPLY = 0.86
 # outputs settle within this time after a state edge at the lowest supply
@@ -36,9 +36,10 @@ STABLE_AFTER = 1.9e-6
 EDGE_STEP = 0.5e-9
 EDGE_WINDOW = 3e-9
 # at a low supply the gated clocks rise 45 to 200 ns after CLK and slowly, and the solver
-# must not step across their edges, so points are added after every CLK edge
+# must not step across their edges, so points are added after every rising CLK edge while
+# the gates are open
 SLOW_STEP = 5e-9
-SLOW_WINDOW = 400e-9
+SLOW_WINDOW = 300e-9
 SLOW_SUPPLY = 1.2
 
 
@@ -58,12 +59,15 @@ def edge_points(start, rise, slow):
     return points
 
 
-def clock_reference(slow):
+def clock_reference(end, slow_from=None, slow_to=None):
     points = [(0.0, 0.0)]
-    points += edge_points(FIRST_RISE, True, slow)
-    points += edge_points(FIRST_RISE + PERIOD / 2, False, slow)
-    points.append((PERIOD, 0.0))
-    return pwl(points) + " r=0"
+    rise = FIRST_RISE
+    while rise < end:
+        slow = slow_from is not None and slow_from <= rise <= slow_to
+        points += edge_points(rise, True, slow)
+        points += edge_points(rise + PERIOD / 2, False, False)
+        rise += PERIOD
+    return pwl(points)
 
 
 def step_reference(changes, initial):
@@ -91,7 +95,10 @@ def reference(settle_clocks, workdir):
     image = workdir / "fsm_supply_reference.vvp"
     command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
                "-s", "fsm_supply_reference", "-o", str(image),
-               f"-Pfsm_supply_reference.SETTLE_CLOCKS={settle_clocks}"]
+               f"-Pfsm_supply_reference.SETTLE_CLOCKS={settle_clocks}",
+               f"-Pfsm_supply_reference.PGOOD_AT={PGOOD_AT * 1e9:.1f}",
+               f"-Pfsm_supply_reference.DECIDE_AFTER={DECIDE_AFTER * 1e9:.1f}",
+               f"-Pfsm_supply_reference.RUN_AFTER_LOCK={RUN_AFTER_LOCK * 1e9:.1f}"]
     result = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError("iverilog failed\n" + result.stderr[-2000:])
@@ -135,6 +142,31 @@ def sample_times(changes, edges, end):
             times.append(t)
         t += 2e-6
     return sorted(set(round(time, 12) for time in times))
+
+
+def compare(changes, times, data, level):
+    """Count output bits that differ from the RTL at the given times, with the first one.
+
+    A level between 30 and 70 % of the supply counts as a difference.
+    """
+    failures = 0
+    first_failure = None
+    for time in times:
+        expected = expected_at(changes, time)
+        for index, name in enumerate(OUTPUTS):
+            value = float(np.interp(time, data["x"], data[f"v({name})"]))
+            if value > 0.7 * level:
+                bit = "1"
+            elif value < 0.3 * level:
+                bit = "0"
+            else:
+                bit = "x"
+            want = expected[index] if expected is not None else "0"
+            if bit != want:
+                failures += 1
+                if first_failure is None:
+                    first_failure = f"{name} is {bit} at {time * 1e6:.3f} us, RTL {want}"
+    return failures, first_failure
 
 
 DECK = """fsm_supply: cal_fsm at {level} V against its RTL
@@ -260,11 +292,12 @@ def main():
         locked_from, locked_to = whole_periods(lock + 2e-6, lock + 22e-6)
         deck = DECK.format(level=level, header=os.environ["SIGNOFF_HEADER"],
                            netlist=os.environ["SIGNOFF_NETLIST"], fsm=fsm.resolve(),
-                           clock=clock_reference(slow),
+                           clock=clock_reference(end, PGOOD_AT, lock + 3 * PERIOD) if slow
+                           else clock_reference(end),
                            pgood=step_reference([(PGOOD_AT, 1)], 0),
                            cmp=step_reference(answers, 1),
                            saved=saved, stop=f"{end:.6e}",
-                           reset_from="9.25u", reset_to="19.25u",
+                           reset_from="4.25u", reset_to="9.25u",
                            cal_from=f"{cal_from:.6e}", cal_to=f"{cal_to:.6e}",
                            locked_from=f"{locked_from:.6e}", locked_to=f"{locked_to:.6e}",
                            data=workdir / "fsm_supply.txt")
@@ -279,24 +312,8 @@ def main():
         sys.stderr.write(f"fsm_supply: {error}\n")
         return 1
 
-    failures = 0
-    first_failure = None
     times = sample_times(changes, edges, end)
-    for time in times:
-        expected = expected_at(changes, time)
-        for index, name in enumerate(OUTPUTS):
-            value = float(np.interp(time, data["x"], data[f"v({name})"]))
-            if value > 0.7 * level:
-                bit = "1"
-            elif value < 0.3 * level:
-                bit = "0"
-            else:
-                bit = "x"
-            want = expected[index] if expected is not None else "0"
-            if bit != want:
-                failures += 1
-                if first_failure is None:
-                    first_failure = f"{name} is {bit} at {time * 1e6:.3f} us, RTL {want}"
+    failures, first_failure = compare(changes, times, data, level)
 
     for line in result.stdout.splitlines():
         if re.match(r"^i_(reset|cal|locked)_ua = ", line):

@@ -3,9 +3,9 @@
 module fsm_supply_reference;
 
   parameter int SETTLE_CLOCKS = 128;
-  parameter real PGOOD_AT = 19950.0;
+  parameter real PGOOD_AT = 9950.0;
   parameter real DECIDE_AFTER = 1100.0;
-  parameter real RUN_AFTER_LOCK = 30000.0;
+  parameter real RUN_AFTER_LOCK = 24000.0;
 
   logic CLK = 1'b0;
   logic PGOOD = 1'b0;
@@ -31,7 +31,7 @@ module fsm_supply_reference;
 
   wire [10:0] outputs = {TAP, LOCK, BYP, RST, SMPA, SMPB, MARGIN, CMPCLK};
 
-  // first trial accepted, second one falls at its third early check
+  // first trial accepted, second one falls at its second early check
   int strobes_on_tap = 0;
   logic [1:0] strobe_tap = 2'd3;
   always @(posedge CMPCLK) begin
@@ -40,7 +40,7 @@ module fsm_supply_reference;
       strobes_on_tap = 0;
     end
     strobes_on_tap++;
-    #(DECIDE_AFTER) CMP = !(TAP == 2'd1 && strobes_on_tap == 3);
+    #(DECIDE_AFTER) CMP = !(TAP == 2'd1 && strobes_on_tap == 2);
     $display("cmp %0.3f %0d", $realtime, CMP);
   end
 
@@ -56,7 +56,7 @@ module fsm_supply_reference;
   end
 
   initial begin
-    #(20000.0 * SETTLE_CLOCKS);
+    #(20000.0 * (SETTLE_CLOCKS + 40));
     $display("no lock");
     $finish;
   end

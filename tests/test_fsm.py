@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,3 +62,47 @@ def test_spice_netlist(netlist):
         assert f".subckt {cell} " in text
     flops = sum(1 for line in top.splitlines() if line.startswith("x") and "__df" in line)
     assert 15 <= flops <= 25
+
+
+sys.path.insert(0, str(ROOT / "bench"))
+import fsm_supply  # noqa: E402
+
+
+def supply_data(level, lock_rises_at):
+    """Waveforms of the eleven outputs, all low except LOCK, which rises at the given time."""
+    x = np.array([0.0, lock_rises_at, lock_rises_at + 1e-9, 20e-6])
+    data = {"x": x}
+    for name in fsm_supply.OUTPUTS:
+        data[f"v({name})"] = np.zeros_like(x)
+    data["v(LOCK)"] = np.array([0.0, 0.0, level, level])
+    return data
+
+
+def test_supply_compare_matches_rtl():
+    changes = [(0.0, "00000000000"), (5e-6, "00100000000")]
+    failures, first = fsm_supply.compare(changes, [4e-6, 8e-6], supply_data(0.9, 5.5e-6), 0.9)
+    assert (failures, first) == (0, None)
+
+
+def test_supply_compare_counts_late_and_wrong_bits():
+    changes = [(0.0, "00000000000"), (5e-6, "00100000000")]
+    failures, first = fsm_supply.compare(changes, [4e-6, 8e-6], supply_data(0.9, 9e-6), 0.9)
+    assert failures == 1 and first.startswith("LOCK is 0 at 8.000 us")
+    changes = [(0.0, "00000000000"), (5e-6, "00000000001")]
+    failures, _ = fsm_supply.compare(changes, [4e-6, 8e-6], supply_data(0.9, 5.5e-6), 0.9)
+    assert failures == 2
+
+
+def test_supply_compare_counts_a_middle_level():
+    changes = [(0.0, "00000000000"), (5e-6, "00100000000")]
+    data = supply_data(0.9, 5.5e-6)
+    data["v(LOCK)"] = data["v(LOCK)"] * 0.5
+    failures, first = fsm_supply.compare(changes, [8e-6], data, 0.9)
+    assert failures == 1 and "LOCK is x" in first
+
+
+def test_supply_samples_skip_moving_outputs():
+    changes = [(0.0, "00000000000"), (5.0e-6, "00100000000")]
+    times = fsm_supply.sample_times(changes, [3e-6], 12e-6)
+    assert 3e-6 + 1.95e-6 in times
+    assert 6e-6 not in times and 8e-6 in times
