@@ -11,3 +11,7 @@ The bench now uses the trapezoidal rule with no step limit, as the system bench 
 | ff_hot | 1.95 V | 730 s | 95 | as the RTL, to the clock |
 
 The points cover the gated clock only while it follows CLK within 3 ns. At ss, 0 C and 0.9 V the gated clock from dlclkp_1 crosses mid-supply 45 to 65 ns after the reference edge and takes about 100 ns to rise, and the solver stepped 28 ns and then 111 ns across it. The count went from 60 to 63 at 346.3 us and from 248 to 251 at 532.3 us. In both cases count_1 took a 1 while its D input had been 0 for 900 ns before the edge. It changed in the same 111 ns step in which count_0's output rose, and count_0 feeds count_1's D through xnor2_1_26 and nor2_1_27. The trial window was four clocks short, the read came before the bench's CMP fell, and the FSM locked at TAP = 2. This is the race that the trapezoidal rule loses with long steps, so the ss_cold run is not taken as the circuit's result. A 350 us rerun at ss_cold with further points 5 ns apart from 5 to 300 ns after each rising edge stepped 0.83 ns across the gated clock and counted 60 to 61 at that edge, with every count correct through 350 us. It took 352 points a clock and 1036 CPU-seconds, about 41 CPU-minutes for a whole calibration. The whole calibration and the low-VOUT sweep at ss_cold still have to be run with those points. The system bench uses the same clock reference and can lose the same race wherever its VOUT is near 0.9 V at ss_cold.
+
+## Points in bench/fsm_supply.py
+
+The bench keeps the 0.5 ns points through the first 3 ns of every clock edge and of the PGOOD and comparator steps. Below 1.2 V it also puts points 5 ns apart from 10 to 300 ns after every rising clock edge from the PGOOD step to three periods after the RTL's LOCK, where both gated clocks (the tick and the state clock, both from CLK) can rise late and slowly. The clock reference is written out for the whole run instead of repeating, so that the quiet periods before PGOOD and after LOCK carry no extra points. The 128-clock run at 0.86 V at ss_cold used the earlier form, with points out to 400 ns after every rising edge of the whole run.

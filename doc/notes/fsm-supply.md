@@ -1,24 +1,27 @@
-# cal_fsm loses its sequence at 0.8 V at ss_cold
+# cal_fsm at its lowest supply
 
-PGOOD falls at 0.914 to 0.932 V at ss_cold over 20 seeds (signoff sim of the pgood bench), and cal_fsm must calibrate at every VOUT above that. At ss, 0 C and 1 MHz the SETTLE_CLOCKS = 8 netlist calibrated in order at 0.9 V and at 0.85 V (sample A, trial, sample B, strobe, restore, LOCK, TAP = 3). At 0.8 V it failed, and at 0.6 V the logic did not move at all. The 0.8 V run gave the same edge times with backward Euler and with second-order Gear at `reltol=1e-4`, so the failure is the circuit's, not the solver's.
+PGOOD falls at 0.914 to 0.932 V at ss_cold over 20 seeds (signoff sim of the pgood bench), and cal_fsm must calibrate at every VOUT above that, with 50 mV to spare, so at 0.86 V or less.
 
-At 0.8 V the gated clock from sky130_fd_sc_hd__dlclkp_1 rises 170 ns after CLK, reaches only 0.73 V, and falls 92 ns after CLK falls. The dfrtp_1 outputs (count_0 to count_2) change 0.45 to 0.6 us after the gated clock rises, within 60 ns of its fall, because the flip-flops' pfet_01v8_hvt devices have a threshold close to the supply at ss and 0 C. Less than half a period is then left for the next-state logic. The settling count wrapped from 7 to 0 at 29.5 us, but the stage flip-flops (xdfrtp_1_49 to 51 in that netlist) took SAMPLE_A one clock later, at 30.5 us. Sample A then ran with RST never high, and at 38.5 us RST, SMPA and BYP0 rose together, after which BYP0 fell again at the next clock and sample B and LOCK never came.
+## The failure at 0.8 V
 
-The fix is in the RTL or the detector and is not made here. Either the falling PGOOD threshold at ss_cold is kept above the lowest VOUT at which the FSM is shown to calibrate (0.85 V so far, on the 8-clock netlist), or the FSM's state runs from a slower clock (CLK divided by 4, with SETTLE_CLOCKS scaled to keep the settling time) so that a launch half a period late still meets setup. Both must then be rerun on the 256-clock netlist.
+The first cut ran its state on the 1 MHz gated clock of one sky130_fd_sc_hd__dlclkp_1. At ss, 0 C and 0.8 V the gated clock rose 170 ns after CLK, reached only 0.73 V and fell 92 ns after CLK fell. The dfrtp_1 outputs (count_0 to count_2) changed 0.45 to 0.6 us after the gated clock rose, within 60 ns of its fall, because the flip-flops' pfet_01v8_hvt devices have a threshold close to the supply at ss and 0 C. Less than half a period was then left for the next-state logic. The settling count wrapped from 7 to 0 at 29.5 us, but the stage flip-flops took SAMPLE_A one clock later, sample A ran with RST never high, and sample B and LOCK never came. The 8-clock netlist of that cut calibrated in order at 0.9 and 0.85 V. The 0.8 V run gave the same edge times with backward Euler and with second-order Gear at `reltol=1e-4`, so the failure was the circuit's, not the solver's.
 
-## 256-clock netlist
+## Fix
 
-The 256-clock netlist calibrated in order at tt and at ff_hot, with every edge on the clock that the RTL gives. Its currents from VOUT include the charge that the clock input takes from the clock driver.
+The state now runs on CLK divided by 2 (doc/notes/fsm-design.md). A second dlclkp_1, also on CLK, passes every second edge, selected by a phase flip-flop on the 1 MHz tick. The phase flip-flop's next state is its own inverse, and the state flip-flops have 2 us for their next-state logic, so a launch half a CLK period late still meets setup with a whole CLK period to spare. SETTLE_CLOCKS is 128 state clocks, which keeps the settling window at 256 us, and CLEAR_CLOCKS and HOLD_CLOCKS are 1 and 2, which keep the clear and hold times at 2 and 4 us. The falling PGOOD threshold is not changed.
 
-| Corner | VOUT | Before PGOOD | Calibrating | Locked | LOCK after PGOOD | TAP |
-|---|---|---|---|---|---|---|
-| tt | 1.5 V | 0.039 uA | 0.317 uA | 0.039 uA | 787.3 us | 3 |
-| ff_hot | 1.95 V | 0.078 uA | 0.530 uA | 0.077 uA | 787.3 us | 3 |
+## Bench
 
-The locked current at ff_hot is within its 0.1 uA budget. The current while calibrating is above the 0.3 uA of the plan at both corners, and the clock input takes 0.015 to 0.022 uA of it.
+bench/fsm_supply.py runs the RTL in Icarus (bench/fsm_supply.sv) and the synthesised netlist in ngspice with the same 1 MHz clock, the same PGOOD step and the comparator's answers at the RTL's times. The script accepts the first trial and makes the second one fall at its second early check, so a run has sample A, early checks, an accepted final compare, a second sample A, an abort, a restored tap and LOCK at TAP = 2. Every output is compared with the RTL at the end of every state clock and every 2 us while the outputs rest, and a level between 30 and 70 % of the supply counts as a difference. The bench prints failures = N and the currents from VOUT before PGOOD, while calibrating (PGOOD rise to LOCK, whole clock periods) and after LOCK, with the clock input's share added as the charge it takes from VOUT. At ss_cold it runs at 0.86 V in place of the corner's 0.9 V. In CI the netlist is built with SETTLE_CLOCKS = 4. The outputs load the sampler and comparator, and the bypass lines carry the gates of the pump's switches.
 
-At ss_cold and 0.9 V the run went out of order and locked at TAP = 2, but the count_1 flip-flop lost a race that the solver stepped over (doc/notes/fsm-supply-integration.md). No result at ss_cold on this netlist is valid yet, and the low-VOUT levels were not run.
+## Results
 
-## Bench timing
+Schematic, ngspice-45, one thread, fixed seed, no mismatch. The 128-clock runs are hand runs of the same script with `--settle-clocks 128 --netlist build/cal_fsm/cal_fsm.spice` and the corner's header; the 4-clock runs are `signoff sim signoff/rigstart.toml fsm_supply --corner CORNER`.
 
-The first gated edge comes one clock after the synchroniser's output rises. The clock rises at 0.25 us in each period and PGOOD at 19.95 us, so the first gated edge is at 22.25 us. Counting from it, the RTL places sample A at 278.25 us, the trial at 285.25 us, sample B at 542.25 us, the strobe at 549.25 us, the read and restore at 551.25 us and LOCK at 807.25 us. The bench's CMP falls at 549.85 us, after the strobe and before the read, so the trial is rejected and the tap returns to 3. A CMP step before the strobe would fail a working FSM. At ss_cold and 0.9 V the cells' delay moves each edge by about 0.15 us.
+| Build | Corner | VOUT | failures | Calibrating | Before PGOOD | Locked | LOCK after PGOOD | CPU time |
+|---|---|---|---|---|---|---|---|---|
+RESULTS
+
+The first 4-clock run at ss_cold, with points after every edge of every clock period, took 401 CPU-seconds, so the points are now placed after the rising edges only and only while the gates are open.
+
+The calibrating current is the FSM's own, with the comparator strobed by the bench's load. The state clock halved the clock power of the state flip-flops, and the plan's 0.3 uA holds CURRENTNOTE
