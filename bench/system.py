@@ -31,9 +31,11 @@ KICK_LENGTH = 10e-6
 STEP_RUN = 300e-6
 TOP_LEVEL = ROOT / "spice/rigstart.spice"
 PUMP = "xpump"
-# every calibration holds the reference, one trial and the final tap for a
-# settling window each at least, so an earlier LOCK means the logic went wrong
-SHORTEST_WINDOWS = 3
+# the state runs on every second clock, and every calibration holds the reference
+# and the final tap for a settling window each at least, so an earlier LOCK means
+# the logic went wrong
+STATE_PERIOD = 2e-6
+SHORTEST_WINDOWS = 2
 WAVES = ["v(VOUT)", "v(VIN)", "v(PHA)", "v(PGOOD)", "v(LOCK)", "v(TAP0)", "v(TAP1)", "i(vteg)"]
 NAMES = ["vout", "vin", "pha", "pgood", "lock", "tap0", "tap1", "isource"]
 
@@ -233,7 +235,7 @@ def report(workdir, load, probes, step):
     if t_lock is None:
         print("LOCK never rose", file=sys.stderr)
         return 1
-    shortest = SHORTEST_WINDOWS * settle_clocks() * CLOCK_PERIOD
+    shortest = SHORTEST_WINDOWS * settle_clocks() * STATE_PERIOD
     if t_lock - t_pgood < shortest:
         print(f"LOCK rose {(t_lock - t_pgood) * 1e6:.1f} us after PGOOD, sooner than "
               f"{shortest * 1e6:.0f} us of settling windows", file=sys.stderr)
