@@ -46,7 +46,7 @@ meas tran iquiet avg i(vsense) from=$&from to=$&to
 * a crossing below 0.3 V is a glitch, and no figure may come out of it
 if tfirst > t03
   echo "vrise_v = $&vrise"
-  let iq = -1e6*iquiet
+  let iq = 1e6*iquiet
   echo "iq_ua = $&iq"
   if tfall > tfirst
     let hyst = 1000*(vrise - vfall)

@@ -5,12 +5,10 @@
 xrf VS VSS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf VS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* divider, 12 equal lvt diodes with body to source (isolated p-well)
-* each drop is 0.1 V at the rising threshold, where nfet_01v8_lvt L=1 passes 0.9 / 8.4 / 114 pA/um (ss / tt / ff),
-* so the diodes settle in milliseconds. The caps across them hold the ratio meanwhile and swamp the pair gates.
-xd12 VS VS N11 N11 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd11 N11 N11 N10 N10 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd10 N10 N10 N9 N9 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* divider, 10 equal lvt diodes with body to source (isolated p-well)
+* each drop is 0.1 V at the falling threshold, where nfet_01v8_lvt L=1 passes 0.9 / 8.4 / 114 pA/um (ss / tt / ff),
+* so the diodes settle in milliseconds. The caps across them hold the ratio meanwhile.
+xd10 VS VS N9 N9 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd9 N9 N9 N8 N8 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd8 N8 N8 N7 N7 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd7 N7 N7 N6 N6 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -20,18 +18,21 @@ xd4 N4 N4 N3 N3 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=4
 xd3 N3 N3 N2 N2 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd2 N2 N2 N1 N1 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc12 VS N11 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc11 N11 N10 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc10 N10 N9 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc9 N9 N8 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc8 N8 N7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc7 N7 N6 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc6 N6 N5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc5 N5 N4 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc4 N4 N3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc3 N3 N2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 N2 N1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc10 VS N9 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc9 N9 N8 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc8 N8 N7 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc7 N7 N6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc6 N6 N5 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc5 N5 N4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4 N4 N3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3 N3 N2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 N2 N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* the pair's gates add about 0.2 pF to ground on N5 and N4 (cgg 14 fF/um at L=4), so the capacitive
+* ratio would differ from the diodes' ratio and the thresholds would depend on VOUT's history.
+* caps from VS of alpha / (1 - alpha) times that load restore it (alpha = 1/2 and 2/5)
+xcc5 VS N5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc4 VS N4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * core supply filter. The bias, pair and mirror run from VC, so the pump ripple on VOUT
 * neither modulates the tail nor couples into X while the pair is balanced.
@@ -66,39 +67,43 @@ xrb22 R22 VSS R21 VC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 xrb23 R23 VSS R22 VC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrb24 BN VSS R23 VC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half the bias current
-xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail at the full bias current, so X slews fast enough near the trip at ss_cold
+xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair: trips where one divider drop equals the threshold difference,
 * 0.086 / 0.089 / 0.089 V (ss / tt / ff) at 0.1 nA/um and L=1; the L=4 pair adds about 12 mV of body effect
 * W*L = 64 um2 against mismatch, gm/id 27 to 30 /V in subthreshold
-xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa X N5 S VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb Y N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* hysteresis: PGOOD high joins xh to xa, so the pair trips at a smaller drop. The divider itself
-* is never switched, so its capacitors keep the charge that its diodes set, whatever PGOOD did before.
-* xh adds about 130 mV at tt and 170 mV at ss_cold to the 94 and 176 mV that the Schmitt trigger
-* and the pair's low-supply operating point give (pgood bench, nominal runs)
-xh Y N5 SH VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhs SH PGOOD S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* dummy of xh on N4, always off, so both pair gates load the divider alike during a ramp
-xhd X N4 SHD VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhds SHD VSS S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror on the lvt side, so X is pulled to VC whenever the pair is starved and PGOOD stays low.
+* L=0.5 keeps |vgs| at 0.67 V (ss, 0.1 nA/um) against 0.73 V at L=1, for 0.2 V of pair headroom at VC = 0.93 V
+xp3 Y Y VC VC sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xp4 X Y VC VC sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
-xp3 Y Y VC VC sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp4 X Y VC VC sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* hysteresis: while PGOOD is low, xp6 adds to the mirror's output, so the pair trips at a drop
+* n Vt ln(1 + 16/32) larger than where it falls. Switching it on the mirror side leaves the divider unloaded
+xp6 SH Y VC VC sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp6s X PGOOD SH VC sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ties the mirror gate to its supply at high frequency
 xcy Y VC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* while VOUT ramps faster than the starved pair can pull Y down, the mirror is off. X carries
+* more capacitance to VC than Y, so it stays above Y and the second stage off, and PGOOD stays low
+xcx X VC sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* output: Schmitt trigger from VOUT. X is ripple-free, but the trigger's own thresholds move
-* with VOUT, so its hysteresis must exceed that movement while X slews on a few nA.
-* weak nfets as before keep PGOODB high, and PGOOD low, while VOUT is below the logic's thresholds
-xs1p SP X VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2p PGOODB X SP VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second stage: a quarter of the mirror device against a sink of the same share of the bias,
+* balanced where X = Y. Its gain keeps the trip point off the Schmitt trigger's supply-dependent thresholds
+xp5 Z X VC VC sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn5 Z BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds Z low against the drain junction of xp5 while VOUT ramps and the bias is still off
+xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* output: Schmitt trigger from VOUT, PGOODB high while Z is low
+xs1p SP Z VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2p PGOODB Z SP VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3p SP PGOODB VSS VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs1n SN X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n PGOODB X SN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1n SN Z VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2n PGOODB Z SN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3n SN PGOODB VOUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2n PGOOD PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2p PGOOD PGOODB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,10 +114,10 @@ cwn5 N5 VSS 2f
 cwn4 N4 VSS 2f
 cws S VSS 2f
 cwsh SH VSS 2f
-cwshd SHD VSS 2f
 cwvc VC VSS 2f
 cwx X VSS 2f
 cwy Y VSS 2f
+cwz Z VSS 2f
 cwsp SP VSS 2f
 cwsn SN VSS 2f
 cwpgoodb PGOODB VSS 2f

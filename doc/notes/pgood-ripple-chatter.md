@@ -8,4 +8,4 @@ The bias chain, the mirror and the first inverter ran from VOUT. Near the trip, 
 
 ## Fix
 
-The bias chain, the pair's mirror and its tail run from VC, VOUT filtered by a long lvt pfet and 3.2 pF (about 1 us). The output is a Schmitt trigger supplied from VOUT, whose window is wider than the threshold movement that the ripple causes. The hysteresis is a pair branch (xh) switched in by PGOOD, which acts within one gate delay. With an earlier sizing (xh W = 6 um, Schmitt feedback L = 0.5 um), pgood_ripple counted one edge on each crossing at tt, with the rise at 1.269 V under ripple against 1.258 V without it. The final sizing has not been rerun at tt. At ss_cold it still chatters on the falling crossing (see the note on the falling threshold at ss_cold).
+The bias chain, the pair's mirror and its tail run from VC, VOUT filtered by a long lvt pfet and 3.2 pF (about 1 us). The output is a Schmitt trigger supplied from VOUT, whose window is wider than the threshold movement that the ripple causes. The hysteresis is a pair branch (xh) switched in by PGOOD, which acts within one gate delay. With an earlier sizing (xh W = 6 um, Schmitt feedback L = 0.5 um), pgood_ripple counted one edge on each crossing at tt, with the rise at 1.269 V under ripple against 1.258 V without it. With the second gain stage and the mirror-side hysteresis, pgood_ripple at tt counts one edge on the rise (1.220 V) and three on the fall (0.848 V). With the capacitors on X and Y reduced to 3 x 3 and 2 x 2 um it counted one edge each way at tt, but that sizing brought back the start-up pulse at ss_cold (see the note on the start-up pulse), so the larger capacitors stay and the falling chatter is open. ss_cold and ff_hot are not run on this sizing.
