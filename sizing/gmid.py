@@ -34,7 +34,7 @@ def run_ngspice(deck, workdir):
     path = Path(workdir) / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise RuntimeError("ngspice failed")
