@@ -20,8 +20,12 @@ Schematic, ngspice-45, one thread, fixed seed, no mismatch. The 128-clock runs a
 
 | Build | Corner | VOUT | failures | Calibrating | Before PGOOD | Locked | LOCK after PGOOD | CPU time |
 |---|---|---|---|---|---|---|---|---|
-RESULTS
+| 8 clocks, first form of the bench | tt | 1.5 V | 0 | 0.255 uA | 0.049 uA | 0.049 uA | 95.3 us | 126 s |
+| 8 clocks, first form of the bench | ss_cold | 0.86 V | 0 | 0.126 uA | 0.025 uA | 0.025 uA | 95.3 us | 727 s |
+| 4 clocks, points after every rising edge | ss_cold | 0.86 V | 0 | 0.136 uA | 0.028 uA | 0.028 uA | 67.3 us | 401 s |
 
-The first 4-clock run at ss_cold, with points after every edge of every clock period, took 401 CPU-seconds, so the points are now placed after the rising edges only and only while the gates are open.
+The 8-clock rows come from the bench before it was shortened for CI, with PGOOD at 19.95 us and points after both edges of every clock at ss_cold. The 128-clock runs at ss_cold (0.86 V) and at ff_hot (1.95 V) were started by hand and had not finished after 55 and 41 CPU-minutes, so the 256 us window at the lowest supply is not yet shown on transistors, and neither are the 4-clock runs of the present bench at tt, ff_hot and ss_cold.
 
-The calibrating current is the FSM's own, with the comparator strobed by the bench's load. The state clock halved the clock power of the state flip-flops, and the plan's 0.3 uA holds CURRENTNOTE
+The 4-clock run at ss_cold, with points after the rising edge of every clock period, took 401 CPU-seconds against a budget of 300, so the points are now placed only while the gates are open. That form has not been timed yet.
+
+The first cut drew 0.317 uA at tt and 0.530 uA at ff_hot while calibrating on the 256-clock netlist. The divided state clock brings the 8-clock netlist to 0.255 uA at tt, inside the plan's 0.3 uA, but that build runs a larger share of its time in sample stages than the 128-clock one, and ff_hot has not been run on the present netlist, so the calibrating current at ff_hot stays open.
