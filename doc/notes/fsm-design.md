@@ -78,6 +78,7 @@ The step must also stay clear of a trial's normal start, where VOUT can dip whil
 | rtl/tb_cal_fsm.sv, 12 cases, SETTLE_CLOCKS = 128 | Icarus | failures = 0 |
 | the same bench with SETTLE_CLOCKS = 8 | Icarus | failures = 0 |
 | bench/fsm_reset.py, RTL and gate netlist | Icarus, kit functional models | unknown_outputs = 0 |
+| monitor, early checks at -1, -5, -2 and -4.5 % and final compares at +0.5, +2.2, 0 and +2.5 %, 25 and 125 mV of 4 MHz ripple, tt (`signoff sim signoff/rigstart.toml monitor --corner tt`, schematic) | ngspice | wrong_decisions = 0, droop_mv = 0.14, ripple_mv = 1.2, decision_ns = 15.7. ss_cold and ff_hot not run yet |
 | fsm_supply, netlist on transistors against the RTL | ngspice | see doc/notes/fsm-supply.md |
 
 The Icarus bench models the pump as a first-order step to a table value per tap with a time constant of the window divided by 6.4 (40 us), and the sense filter as a first-order lag of 2.7 us. HA is held at the falling edge of SMPA. HB follows the filter while SMPB is high and holds at its falling edge, and its ratio is 3 % above A's, or 1.2 % below with MARGIN set at B's clear. CMP is unknown for 200 ns after each CMPCLK rise. The cases are a best tap at each of 13, 11, 9 and 7 stages, a four-way tie under the clamp, a tie of 11 and 9 stages, 9 stages within the margin of 7, a trial a little worse than the reference, two trials that fall fast (7 stages from 1.7 V and 11 stages from 1.5 V, both about 30 mV/us at first), a PGOOD fall in the middle of a settling window and a PGOOD pulse shorter than a clock after lock.
