@@ -51,12 +51,17 @@ xclrhb HB CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 * MARGIN adds XCMB and takes B's ratio 1.2 to 1.35 % below A's (the acceptance margin), which is
 * above the comparator's worst offset over 20 seeds (5.1 mV at ff_hot, 0.9 % of HA at 0.9 V) and
 * the ripple left after the filter. Sizes from a DC sweep of the divider at each corner. XCMB's
-* bottom plate is cleared with B and floats otherwise, so the switch moves no charge onto HB as
-* long as MARGIN changes only during a clear.
+* bottom plate is cleared with B, held on HB while MARGIN is low and on VSS while it is high, so
+* the switch moves no charge onto HB as long as MARGIN changes only during a clear.
 xcub TB HB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcmb HB DM sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xswm DM MARGIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclrm DM CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* DM is tied to HB while MARGIN is low. Left floating on its junctions it was pulled below ground
+* with HB and took the solver to 14 Newton iterations a time point in the whole circuit.
+xinvmp MARGINB MARGIN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvmn MARGINB MARGIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtiem DM MARGINB HB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire load
 cwf F VSS 5f
@@ -72,5 +77,6 @@ cwtb TB VSS 3f
 cwha HA VSS 4f
 cwhb HB VSS 4f
 cwdm DM VSS 2f
+cwmarginb MARGINB VSS 2f
 
 .ends sampler
