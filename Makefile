@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all fsm layout layout-plot sizing test signoff system benches clean
+.PHONY: all fsm layout layout-plot sizing test signoff system benches cases clean
 
 all: fsm layout
 
@@ -37,3 +37,13 @@ benches: fsm
 
 clean:
 	rm -rf build
+
+# whole-circuit cases outside CI: weak input near the PGOOD threshold, the ends of the
+# input range with light and heavy loads, and a load step after lock, at every corner
+CASE_CORNERS := tt,ss_cold,ff_hot
+
+cases: fsm layout
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.15 --at iload=2e-6 --out build/cases/weak
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.15 --at iload=1e-7 --out build/cases/low_light
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.3 --at iload=5e-6 --out build/cases/high_heavy
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at istep=4e-6 --out build/cases/load_step
