@@ -67,3 +67,118 @@ The plan was reviewed before design by reviewers who had only the specification 
      - major
      - The sampler clears a hold only while RST and its own select are both high, and the FSM raises SMPA (or SMPB) with RST for the two clear clocks and keeps it high for four clocks after RST falls.
      - ``monitor`` drives this order with 25 mV and 125 mV of 4 MHz ripple and known steps of both signs, and made no wrong decision at tt.
+
+First cut
+---------
+
+The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and whole-circuit and block cases outside the project's benches were simulated against it (D1 to D14). The changed calibration sequence that answers D1, D11 and D12 was then given to one reviewer who had only the specification and the changed plan (C1 to C6). Runs are ``signoff sim`` of ``signoff/rigstart.toml`` unless another configuration is named. The pump is the extracted netlist in every bench that holds it, and every other block is the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - At ss and 0 C the gated clock rises 170 ns late at 0.8 V and the hvt flip-flops launch late, so the FSM loses its sequence below about 0.85 V while PGOOD stays high down to 0.914 V.
+     - blocker
+     - The state runs on every second CLK edge from a second clock gate, so a launch a whole CLK period late still meets setup (doc/notes/fsm-design.md). The detector is the first cut, whose falling threshold at ss_cold is 0.914 to 0.932 V over 20 seeds.
+     - ``fsm_supply`` compares the transistor netlist (SETTLE_CLOCKS = 4) with the RTL on every state clock: failures = 0 at tt (1.5 V), ss_cold (0.86 V) and ff_hot (1.95 V), 91, 218 and 85 CPU-seconds, with the row ``fsm_supply`` of the project's own. The 256-clock netlist's hand run at ss_cold and 0.86 V did not finish (pending ``fsm_supply_256``).
+   * - D2
+     - The system bench took 59 CPU-minutes at tt and was killed by its own 3000 s wall limit on a slower machine.
+     - blocker
+     - Every wall-clock limit is gone from benches and scripts (system, osc_start, fsm_reset, run_bench, the FSM tests and the sizing script). Profile and result in the section on the system bench's CPU below.
+     - The system runs at tt, ss_cold and ff_hot, with ``rusage all`` at the end of the deck.
+   * - D3
+     - clamp_taps read its row 300 us after start, before the clamp's divider settled.
+     - major
+     - 13 stages are held 3.5 ms from zero charge, then 11, 9 and 7 stages for 300 us each from that state. ``vout_max_v`` is the highest VOUT of the whole run, and ``drift_13_mv`` (the move of the cycle average over the last 100 us of the hold) has a row of the project's own, ``clamp_settled`` (within 1 mV). The clamp's capacitive ratio is not yet matched to its DC ratio.
+     - ``clamp_taps``: ``vout_max_v`` 1.9218 / 1.8552 / 1.9139 V at tt / ss_cold / ff_hot, ``drift_13_mv`` 0.02 / 1.34 / 0.01. ss_cold still creeps up by 1.3 to 1.5 mV in 100 us on every tap (pending ``rigstart:spec:clamp_settled``), 95 mV below the limit at its peak.
+   * - D4
+     - The per-tap values of clamp_taps were single samples of a 225 mV ripple.
+     - minor
+     - Cycle averages over the last 20 us of each tap.
+     - ``clamp_taps`` prints ``vout_13_v`` to ``vout_7_v`` (1.7807, 1.7794, 1.7791, 1.7782 V at tt).
+   * - D5
+     - The FSM drew 0.53 uA while calibrating at ff_hot against the plan's 0.3 uA.
+     - minor
+     - The state clock at half rate. The calibrating current is still above the budget at ff_hot.
+     - ``fsm_supply``: 0.268 / 0.135 / 0.439 uA calibrating and 0.049 / 0.026 / 0.097 uA locked at tt / ss_cold (0.86 V) / ff_hot (1.95 V). The system bench prints each block's locked current and the VOUT blocks' current while calibrating (figures below). Pending ``fsm_cal_current``.
+   * - D6
+     - A kind analog row cannot pass while its bench holds cells without layout.
+     - blocker
+     - ``signoff/pump.toml`` lists the pump alone. ``pump_drive`` brings the oscillator and the coils in through its own includes as schematics.
+     - ``signoff run signoff/pump.toml``: SIGNOFF PASS with ``pump_vout`` 9.727 / 8.978 / 9.701 V (no clamp in this bench), DRC clean in Magic and KLayout, LVS matched (34 devices, 8 ports).
+   * - D7
+     - The system bench probed the output diode by its schematic name, which extraction does not keep.
+     - blocker
+     - The bench places the top level flat and puts a zero-volt probe in every block's VOUT pin, so the currents come from names that survive extraction. A missing probe leaves the waveform file short, and the reader rejects it.
+     - ``system`` with the extracted pump at tt, ss_cold and ff_hot.
+   * - D8
+     - The written CPU budgets left almost nothing for the other benches and the fault reruns.
+     - major
+     - The per-bench CPU table below.
+     - The whole ``signoff run`` of CI.
+   * - D9
+     - A circuit fault in the pump cannot move a model figure once the pump is drawn.
+     - major
+     - The model-moving circuit fault comes with the model, in a block that stays a schematic.
+     - Not built (pending ``fault_circuit_model``).
+   * - D10
+     - The agreement row sits where the clamp holds VOUT.
+     - major
+     - The model will be compared under pump_drive's conditions, without clamp.
+     - Not built (pending ``model``).
+   * - D11
+     - A trial to a tap that cannot hold VOUT pulled PGOOD low during calibration, and PGOOD rose again 90 mV below its static threshold.
+     - blocker
+     - The FSM checks a trial every 4 us against the reference less a step of 2.8 to 3.5 % and restores the reference tap at once when it falls below (doc/notes/fsm-design.md). The detector's low rise after a dip is not mended: two revisions were made and not kept (doc/notes/pgood-revisions.md).
+     - ``rtl/tb_cal_fsm.sv`` (two fast-falling trials), ``monitor`` (early checks on both sides of the step), the whole-circuit cases of ``make cases`` (below). ``pgood_dip`` on the first cut: -69.4 / -296.9 / -1.4 mV at tt / ss_cold / ff_hot against the own row's 10 mV (pending ``rigstart:spec:pgood_dip``).
+   * - D12
+     - Where the clamp holds VOUT on several taps the calibration may lock the shortest pump.
+     - major
+     - A trial is accepted only when it beats the reference by 1.2 to 1.35 %, set by a switched capacitor on divider B, above the comparator's worst offset over 20 seeds (5.1 mV at ff_hot) and the ripple left after the filter (1.2 mV at 125 mV).
+     - ``monitor``: no wrong decision at tt, ss_cold and ff_hot; ``rtl/tb_cal_fsm.sv`` (four-way tie keeps 13 stages). At ff_rc_high the monitor made 3 wrong decisions (doc/crossings.rst, pending ``monitor_ff_rc_high``).
+   * - D13
+     - PGOOD chattered on its rise with a heavy load's ripple.
+     - major
+     - Not mended. Two revisions of the detector fixed the rise at tt and lost the fall at ss_cold, and were not kept (doc/notes/pgood-revisions.md).
+     - ``pgood_ripple`` with a row of the project's own (edges at most 1): 15 edges at tt, 17 at ff_hot and no figure at ss_cold on the first cut (pending ``rigstart:spec:pgood_ripple``).
+   * - D14
+     - The ideal load current put VOUT below ground at the operating point.
+     - minor
+     - The benches load VOUT through a sink that draws only above a few tens of millivolts (bench/load.inc).
+     - ``system`` prints ``vout_start_v`` and ``vout_lowest_v``.
+   * - C1
+     - The acceptance threshold, with a 3 sigma offset of the rejecting sign and the hold's droop at a 1.0 V reference, reaches 2.7 to 3.5 %, so a tap 3.2 % better is rejected and the lock misses the 97 % row.
+     - major
+     - To be set with the model's calibration search, which carries the offset of either sign (an auto-zeroed final compare, or a margin sized at the lowest calibration VOUT).
+     - Not built (pending ``margin_calibration``).
+   * - C2
+     - The early checks strobe the comparator through the trial but not through the reference window, and their charge (about 15 nA) lowers the trial's VOUT by about 0.7 % through the pump's output resistance.
+     - major
+     - Strobe at the same rate through the reference window and sample A, and ignore those results.
+     - Not made (pending ``strobe_load``).
+   * - C3
+     - The 256 us window is 3.2 time constants of an 80 us pump, not four.
+     - minor
+     - The slowest time constant measured by ``tap_step`` is 53.9 us at ss_cold (extracted pump), so the window holds 4.75 of them. The window is kept.
+     - ``tap_step`` at tt, ss_cold and ff_hot (doc/crossings.rst). 0.9 % of a 13 to 11 step is left when the window closes at ss_cold (pending ``settle_window_margin``).
+   * - C4
+     - The abort bound leaves out the fall after the restore, so the limiting slope is about 10 mV/us, not 20.
+     - minor
+     - The bound is to be taken from a whole-circuit run's minimum after the restore.
+     - The whole-circuit cases below print ``vout_calibrating_lowest_v``.
+   * - C5
+     - The longest calibration (two accepts and a rejection) is 1355 CLK, not the 1099 quoted.
+     - minor
+     - The system bench's minutes are set on the longest run, and each case's locked tap and lock time are recorded.
+     - ``system`` prints ``t_lock_us`` and ``tap``.
+   * - C6
+     - The divider ratios came from DC runs at 1.5 V, not from a transient of the real sequence over the VOUT range.
+     - minor
+     - A transient measurement of both ratios over 1.0 to 1.95 V with seeds.
+     - Not made (pending ``ratio_transient``).
