@@ -37,7 +37,7 @@ xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * The pair's gates load N5 and N4 by roughly 70 fF each, which pulls the capacitive ratio up to 30 % below the diodes'
 * at ss_cold. Caps from VS of about alpha / (1 - alpha) times that load keep both ratios equal, so the pA diodes never
 * have to restore a ratio and the thresholds do not depend on VOUT's history. Trimmed on pgood_dip at ss_cold.
-xcc5 VS N5 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcc5 VS N5 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcc4 VS N4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * tail bias, long lvt channel in strong inversion: 20 to 31 nA at 1.5 V from ss to ff,
@@ -74,12 +74,12 @@ xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.086 / 0.089 / 0.089 V (ss / tt / ff) at 0.1 nA/um and L=1; the L=4 pair adds about 12 mV of body effect
 * W*L = 64 um2 against mismatch, gm/id 27 to 30 /V in subthreshold
 xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* hysteresis: PGOOD high steers xbh's current from X to VOUT, which lowers the trip drop by about n*UT*ln(16/11.5).
-* The divider is never switched, and xbh keeps its bias in both states, so no gate charge moves on N4.
-xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=11.5 l=4 ad=3.335 as=3.335 pd=23.58 ps=23.58
-xbh D N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xhn D PGOODB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhp D PGOODB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xh Y N5 H VSS sky130_fd_pr__nfet_01v8 w=7.3 l=4 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xhs H PGOOD H2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhf H2 E S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xep E VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4 ad=0.1595 as=0.1595 pd=2.18 ps=2.18
 * mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
 xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
