@@ -34,9 +34,9 @@ xc2 N2 N1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pair gate load compensation
-* The pair's gates load N5 and N4 by roughly 70 fF each, which pulls the capacitive ratio up to 30 % below the diodes'
-* at ss_cold. Caps from VS of about alpha / (1 - alpha) times that load keep both ratios equal, so the pA diodes never
-* have to restore a ratio and the thresholds do not depend on VOUT's history. Trimmed on pgood_dip at ss_cold.
+* The gates of xa and xh load N5 and xb loads N4 (roughly 100 and 70 fF), which pulls the capacitive ratio up to
+* 30 % below the diodes' at ss_cold. Caps from VS of about alpha / (1 - alpha) times that load keep both ratios equal,
+* so the pA diodes never restore a ratio and the thresholds do not depend on VOUT's history. Trimmed on pgood_dip.
 xcc5 VS N5 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcc4 VS N4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -75,11 +75,20 @@ xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W*L = 64 um2 against mismatch, gm/id 27 to 30 /V in subthreshold
 xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* hysteresis: PGOOD high widens the xa side from 16 to 23.3 um, which lowers the trip drop by n*UT*ln(23.3/16),
+* about 13 mV at gm/id 28 /V, while the divider stays unswitched; the switches are minimum size, below 1 nA each
 xh Y N5 H VSS sky130_fd_pr__nfet_01v8 w=7.3 l=4 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xhs H PGOOD H2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhf H2 E S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply floor
+* E holds xhf on while the hvt pull-up outruns xeb, a copy of the bias at 0.14 of xbn's current. The hvt passes
+* 0.75 nA/um at 0.9 V (ss, L=1) against 7 at 1.0 V, so at ss_cold E falls near 0.96 V, the hysteresis goes
+* and PGOOD falls there whatever the pair's offset; at tt and ff_hot the floor sits below the falling threshold.
 xep E VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4 ad=0.1595 as=0.1595 pd=2.18 ps=2.18
+
 * mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
 xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -96,6 +105,8 @@ xi2p PGOOD PGOODB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 p
 cwvs VS VSS 2f
 cwn5 N5 VSS 2f
 cwn4 N4 VSS 2f
+cwh H VSS 2f
+cwe E VSS 2f
 cws S VSS 2f
 cwx X VSS 2f
 cwy Y VSS 2f
