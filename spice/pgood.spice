@@ -92,6 +92,7 @@ xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4 ad=0.1595 as=0.1595 pd=2.18 
 * mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
 xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcx PGOOD X sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ties the mirror gate to VOUT at the ripple frequency, so the ripple does not rectify in the mirror
 xcy Y VOUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -106,6 +107,7 @@ cwvs VS VSS 2f
 cwn5 N5 VSS 2f
 cwn4 N4 VSS 2f
 cwh H VSS 2f
+cwh2 H2 VSS 2f
 cwe E VSS 2f
 cws S VSS 2f
 cwx X VSS 2f
