@@ -77,14 +77,14 @@ xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * hysteresis: PGOOD high widens the xa side from 16 to 23.3 um, which lowers the trip drop by n*UT*ln(23.3/16),
-* about 13 mV at gm/id 28 /V, while the divider stays unswitched; the switches are minimum size, below 1 nA each
+* about 13 mV at gm/id 28 /V, while the divider stays unswitched; minimum switches, since they carry part of a 10 to 15 nA tail
 xh Y N5 H VSS sky130_fd_pr__nfet_01v8 w=7.3 l=4 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xhs H PGOOD H2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhf H2 E S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply floor
-* E holds xhf on while the hvt pull-up outruns xeb, a copy of the bias at 0.14 of xbn's current. The hvt passes
-* 0.75 nA/um at 0.9 V (ss, L=1) against 7 at 1.0 V, so at ss_cold E falls near 0.96 V, the hysteresis goes
+* E holds xhf on while the hvt pull-up outruns xeb, a copy of the bias at 0.16 of xbn's current. The hvt passes
+* 0.75 nA/um at 0.9 V (ss, L=1) against 7 at 1.0 V, so at ss_cold E falls near 0.95 V, the hysteresis goes
 * and PGOOD falls there whatever the pair's offset; at tt and ff_hot the floor sits below the falling threshold.
 xep E VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=2.58 ps=2.58
@@ -92,8 +92,8 @@ xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=2.58 
 * mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
 xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 20 fF from PGOOD kicks X by some 0.2 V at each edge, so the output holds through the ripple
-* until the slow hysteresis branch has moved X
+* the cap from PGOOD kicks X at each edge, so the output holds through the ripple until the slow
+* hysteresis branch has moved X
 xcx PGOOD X sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ties the mirror gate to VOUT at the ripple frequency, so the ripple does not rectify in the mirror
 xcy Y VOUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -1,6 +1,6 @@
 # PGOOD thresholds follow VOUT's history
 
-This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the first cut.
+This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the third revision, described in the note on the rise after a dip.
 
 Hysteresis from a 13 um branch beside xa (gate on the divider) moved the falling threshold far below its DC value on the bench's ramp and kept PGOOD high down to 0.6 V at ff_hot.
 

@@ -1,6 +1,6 @@
 # PGOOD chatter with a heavy load's ripple
 
-This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the first cut.
+This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the third revision, described in the note on the rise after a dip.
 
 The pgood_ripple bench ramps VOUT up to 1.6 V and down to 0.6 V at 0.5 V/ms through 10 kohm, with a 4 MHz sawtooth of 210 mV peak to peak added (the swing seen at 300 mV and 5 uA). On the first cut it counted 15 PGOOD edges on the rising crossing at tt, and the first edge came at 1.389 V against 1.233 V without ripple (`signoff sim signoff/rigstart.toml pgood_ripple --corner tt`, schematic).
 

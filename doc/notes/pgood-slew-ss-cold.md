@@ -1,6 +1,6 @@
 # PGOOD falls late at ss_cold
 
-This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the first cut.
+This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the third revision, described in the note on the rise after a dip.
 
 The detector now has a second gain stage, a mirror of pfet_01v8 at L = 0.5 um, hysteresis switched into the mirror's output (xp6) instead of onto a divider node, a 10-element divider with caps that restore its capacitive ratio, and a capacitor that holds X above Y while the mirror is starved during a fast ramp. A DC sweep of VOUT (schematic, own scratch deck, not a bench of the project) puts the falling threshold at 0.998 V at tt, 0.968 V at ss_cold and 0.988 V at ff_hot, and the rising threshold 1.212, 1.167 and 1.232 V.
 

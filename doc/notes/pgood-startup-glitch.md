@@ -1,6 +1,6 @@
 # PGOOD pulse at start-up
 
-This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the first cut.
+This note belongs to the detector revisions of commits 6d53048 and 6612fa5, which were not kept (see the note on the detector revisions). The committed detector is the third revision, described in the note on the rise after a dip.
 
 With the mirror's output on the nfet_01v8 side and a second stage added, PGOOD rose at 0.46 V at tt and stayed high (`signoff sim signoff/rigstart.toml pgood --corner tt`, schematic). One ff_hot seed of the previous detector also rose at 0.29 V.
 
