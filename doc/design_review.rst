@@ -135,8 +135,8 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
    * - D11
      - A trial to a tap that cannot hold VOUT pulled PGOOD low during calibration, and PGOOD rose again 90 mV below its static threshold.
      - blocker
-     - The FSM checks a trial every 4 us against the reference less a step of 2.8 to 3.5 % and restores the reference tap at once when it falls below (doc/notes/fsm-design.md). The detector's low rise after a dip is not mended: two revisions were made and not kept (doc/notes/pgood-revisions.md).
-     - ``rtl/tb_cal_fsm.sv`` (two fast-falling trials), ``monitor`` (early checks on both sides of the step), the whole-circuit cases of ``make cases`` (below). ``pgood_dip`` on the first cut: -69.4 / -296.9 / -1.4 mV at tt / ss_cold / ff_hot against the own row's 10 mV (pending ``rigstart:spec:pgood_dip``).
+     - The FSM checks a trial every 4 us against the reference less a step of 2.8 to 3.5 % and restores the reference tap at once when it falls below (doc/notes/fsm-design.md). The detector's divider is no longer switched: its hysteresis is a pair branch that PGOOD switches in, the pair's gate load is compensated by caps from VS, and a supply floor removes the hysteresis near 0.95 V at ss_cold (doc/notes/pgood-dip-rise.md). Two earlier revisions were not kept (doc/notes/pgood-revisions.md).
+     - ``rtl/tb_cal_fsm.sv`` (two fast-falling trials), ``monitor`` (early checks on both sides of the step), the whole-circuit cases of ``make cases`` (below). ``pgood_dip`` with a row of the project's own (within 10 mV): -5.6 / -1.3 / -2.6 mV at tt / ss_cold / ff_hot, against -69.4 / -296.9 / -1.4 mV on the first cut. ``pgood`` over 20 seeds: falling threshold 0.922 to 0.963 V at ss_cold.
    * - D12
      - Where the clamp holds VOUT on several taps the calibration may lock the shortest pump.
      - major
@@ -145,8 +145,8 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
    * - D13
      - PGOOD chattered on its rise with a heavy load's ripple.
      - major
-     - Not mended. Two revisions of the detector fixed the rise at tt and lost the fall at ss_cold, and were not kept (doc/notes/pgood-revisions.md).
-     - ``pgood_ripple`` with a row of the project's own (edges at most 1): 15 edges at tt, 17 at ff_hot and no figure at ss_cold on the first cut (pending ``rigstart:spec:pgood_ripple``).
+     - A 3 x 3 um cap from PGOOD to the comparator's output node kicks it past the inverter's threshold at each edge, and the hysteresis branch acts within a gate delay (doc/notes/pgood-dip-rise.md).
+     - ``pgood_ripple`` with a row of the project's own (edges at most 1): 1 edge per crossing at tt, ss_cold and ff_hot, against 15 and 17 on the rise at tt and ff_hot on the first cut. Under the ripple PGOOD rises at a ramp level of 0.983 V at tt (pending ``pgood_ripple_shift``).
    * - D14
      - The ideal load current put VOUT below ground at the operating point.
      - minor
