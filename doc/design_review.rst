@@ -182,3 +182,54 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
      - minor
      - A transient measurement of both ratios over 1.0 to 1.95 V with seeds.
      - Not made (pending ``ratio_transient``).
+
+System bench CPU
+----------------
+
+The profile comes from hand runs of the system deck with ngspice's ``rusage all`` at tt, one thread each, with other simulations beside them, so CPU-seconds are only comparable within a pair run together. On the first-cut netlist, 100 us from zero charge (PGOOD at 39.7 us) took 18,334 time points (183 a microsecond), 59,021 Newton iterations (3.2 a point) and 134 CPU-seconds of analysis, 70 % of it in device evaluation and 15 % in factoring, after 16 s of netlist expansion. The same run without the FSM took 17,888 points and 17 CPU-seconds, so the FSM's 996 transistors, evaluated at every point, cost 87 % of the time, while the points are set by the oscillator and the pump. A plain clock without the resolved edges took 25 % fewer points and 19 % fewer iterations. ``bypass=1`` cut the device evaluation by 11 % and is used. A 50 ns step limit with ``trtol=20`` took 28 % fewer points and 24 % fewer iterations, but was not adopted because its figures were not checked in a whole run. The one change that mattered came from the sampler: the margin capacitor's floating plate had raised the whole circuit to 13.7 iterations a point, five times the first cut's cost (doc/notes/sampler-margin-node.md).
+
+Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. After the sampler fix the system bench runs in the CI run of the closing commit (extracted pump), whose figures are in the README. The budget of 30 CPU-minutes a corner is not shown yet (pending ``system_cpu``).
+
+.. list-table:: CPU per bench and corner, CPU-minutes
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - fsm_supply
+     - 1.5
+     - 3.6
+     - 1.4
+     - its own ``cpu_s`` figure
+   * - pump_drive (signoff/pump.toml)
+     - 1.6
+     - 1.2
+     - 1.4
+     - hand runs of ``signoff sim signoff/pump.toml pump_drive``
+   * - clamp_taps
+     - about 8
+     - about 8
+     - about 8
+     - 7.3 CPU-minutes at tt for a 3.9 ms run with a 20 ns step, scaled to 4.4 ms
+   * - pgood, 21 runs
+     - 0.6
+     - 0.6
+     - 0.8
+     - ``/usr/bin/time`` around ``signoff sim`` on an earlier revision of the detector
+   * - pgood_ripple
+     - 2.4
+     - not measured
+     - not measured
+     - one run at tt
+   * - system
+     - not measured
+     - not measured
+     - not measured
+     - see above
+   * - planted faults
+     - under 0.2
+     -
+     -
+     - LVS of the pump (5 s) and the nominal pgood run at each corner

@@ -2,7 +2,7 @@
 
 rigstart is a cold-start step-up converter IP in SKY130 for a wearable sensor chip fed by a body-worn thermoelectric generator. From a 100 to 300 mV source behind 2 ohm it builds a boosted rail VOUT of 1.5 V nominal, and at least 1.4 V at every corner, at 1 uA. It needs nothing but the generator to reach power-good.
 
-An enhanced swing ring oscillator of two native NMOS stages and off-core coils clocks a 13-stage Dickson pump of native NMOS diodes and MIM capacitors. A power-good detector, a shunt clamp, a sample-and-compare monitor and a calibration FSM run from VOUT. After power-good the FSM hill-climbs over the pump taps (13, 11, 9 or 7 stages), locks the one that gives the highest VOUT and gates its own clock.
+An enhanced swing ring oscillator of two native NMOS stages and off-core coils clocks a 13-stage Dickson pump of native NMOS diodes and MIM capacitors. A power-good detector, a shunt clamp, a sample-and-compare monitor and a calibration FSM run from VOUT. After power-good the FSM hill-climbs over the pump taps (13, 11, 9 or 7 stages), locks the one that gives the highest VOUT and gates its own clock. A trial tap is accepted only when it beats the reference by a margin of 1.2 to 1.35 %, so that taps which the clamp holds level keep the longer pump, and it is checked every 4 us and abandoned at once when VOUT falls 2.8 to 3.5 % below the reference. The FSM's state runs on every second clock edge, and a short build of it (4-clock windows) keeps its sequence on transistors at 0.86 V at ss and 0 C.
 
 ```
           2 ohm        L1A           L2A
@@ -52,6 +52,12 @@ The whole-circuit start-up at tt (zero charge, step to 200 mV, 20 pF and 1 uA) p
 The benches that no row of the specification uses (tap_step, diode, clamp_iv, clamp_edge, monitor, comparator_offset) run at tt with
 
     make benches
+
+The whole-circuit cases outside CI (150 mV with 2 uA and with 0.1 uA, 300 mV with 5 uA, and a step from 1 to 5 uA after lock, at tt, ss_cold and ff_hot) run with
+
+    make cases
+
+and the crossings of the specification's ranges, defined in `bench/crossing.toml`, are listed with their commands in the document Corner crossings.
 
 The pump's layout is written to `build/gds/pump.gds`, and its picture with area and extracted wiring capacitance to `doc/pump_layout.png`, with
 
