@@ -188,7 +188,7 @@ System bench CPU
 
 The profile comes from hand runs of the system deck with ngspice's ``rusage all`` at tt, one thread each, with other simulations beside them, so CPU-seconds are only comparable within a pair run together. On the first-cut netlist, 100 us from zero charge (PGOOD at 39.7 us) took 18,334 time points (183 a microsecond), 59,021 Newton iterations (3.2 a point) and 134 CPU-seconds of analysis, 70 % of it in device evaluation and 15 % in factoring, after 16 s of netlist expansion. The same run without the FSM took 17,888 points and 17 CPU-seconds, so the FSM's 996 transistors, evaluated at every point, cost 87 % of the time, while the points are set by the oscillator and the pump. A plain clock without the resolved edges took 25 % fewer points and 19 % fewer iterations. ``bypass=1`` cut the device evaluation by 11 % and is used. A 50 ns step limit with ``trtol=20`` took 28 % fewer points and 24 % fewer iterations, but was not adopted because its figures were not checked in a whole run. The one change that mattered came from the sampler: the margin capacitor's floating plate had raised the whole circuit to 13.7 iterations a point, five times the first cut's cost (doc/notes/sampler-margin-node.md).
 
-Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. After the sampler fix the system bench runs in the CI run of the closing commit (extracted pump), whose figures are in the README. The budget of 30 CPU-minutes a corner is not shown yet (pending ``system_cpu``).
+Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. In the CI run of commit b0315d6 (extracted pump, present FSM, sampler and detector) the tt run took 3822 CPU-seconds (64 CPU-minutes) for 962 us: 190,482 time points (198 a microsecond, as before) but 1,504,683 Newton iterations, 7.9 a point against the first cut's 3.2 before PGOOD. The iterations, not the points, are what is left to find (a node of the new blocks that the solver cannot settle after PGOOD, as the margin plate was before it). The budget of 30 CPU-minutes a corner is missed (pending ``system_cpu``), and the bench's minutes are 240.
 
 .. list-table:: CPU per bench and corner, CPU-minutes
    :header-rows: 1
@@ -224,10 +224,10 @@ Whole runs: the first-cut netlist with the probes and the bench load was stopped
      - not measured
      - one run at tt
    * - system
-     - not measured
-     - not measured
-     - not measured
-     - see above
+     - 64
+     - over 62
+     - over 62
+     - ``rusage all`` of the CI run at tt; the other corners were still running at 62 CPU-minutes
    * - planted faults
      - under 0.2
      -

@@ -21,25 +21,27 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-The limits are the specification's.
+The limits are the specification's. Rows marked (own) are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 84.0 mV | 122.3 mV | 73.6 mV |
-| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.772 V | 1.648 V | 1.766 V |
-| PGOOD time from zero charge (pgood_time) | at most 200 us | 41.0 us | 61.0 us | 38.6 us |
-| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 268.5 uW | | |
-| Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.66 % (missed) | | |
-| PGOOD rising threshold, 20 seeds | 1.0 to 1.35 V | 1.161 to 1.290 V | 1.134 to 1.273 V | 1.121 to 1.249 V |
-| PGOOD hysteresis, 20 seeds | at least 50 mV | 294 to 403 mV | 219 to 341 mV | 314 to 413 mV |
-| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.907 V | 1.872 V | 1.901 V |
+| Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 86.7 mV | 129.4 mV | 74.7 mV |
+| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.816 V | SS_VOUT | FF_VOUT |
+| PGOOD time from zero charge (pgood_time) | at most 200 us | 39.1 us | SS_TPG | FF_TPG |
+| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 267.8 uW | | |
+| Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.68 % (missed) | | |
+| PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.147 to 1.280 V | 1.112 to 1.261 V | 1.104 to 1.265 V |
+| PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 247 to 316 mV | 183 to 298 mV | 288 to 320 mV |
+| PGOOD edges per crossing under 5 uA ripple (own) | at most 1 | 1 | 1 | 1 |
+| PGOOD rise after a dip against the first rise (own) | within 10 mV | -5.6 mV | -1.3 mV | -2.6 mV |
+| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.921 V | 1.855 V | 1.913 V |
+| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.01 mV | 1.28 mV (missed) | -0.11 mV |
 | Clamp loop phase margin (clamp_stability) | at least 45 deg | 91.0 deg | 88.2 deg | 93.7 deg |
+| FSM netlist against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-The pump row comes from the extracted pump (`signoff sim signoff/pump.toml pump_drive`, commit 7541c46), and the layout, its budgets and its checks are described in the document Pump layout. Every other figure is from the schematic with estimated wire loads, in the whole sign-off run `signoff run signoff/rigstart.toml` of commit 7206b95. The system runs locked TAP = 1 (9 stages) at tt and TAP = 3 (13 stages) at ss_cold and ff_hot, 1376, 848 and 826 us after the step, and VOUT 100 us after the read window was within 7.3 mV of the read. The system bench took about 59 CPU-minutes at tt, where the calibration tried three taps, and about 36 at the other corners, above the plan's budget of 30 (see the design review, finding R8).
-
-Since then the pump carries its layout key in `signoff/rigstart.toml`, so the whole-circuit benches simulate the extracted pump. Of those, only osc_start has been rerun, at tt, and gave 86.7 mV.
+Every figure comes from the CI run of commit b0315d6 (`bash .ci/run` on a fresh clone with an empty HOME, `signoff run` of both configurations). The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, tap_step, clamp_taps and the system bench, and every other block is the schematic. At tt the calibration rejected its first trial and kept 13 stages (TAP = 3), LOCK rose 832 us after the step, and VOUT 100 us after the read window was 42 mV lower than the read, more than the 10 mV of finding R2. The system bench took 64 CPU-minutes at tt and more than 67 at the other corners, above the plan's budget of 30 (see the design review). The drawn pump's layout, budgets and checks are described in the document Pump layout.
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
