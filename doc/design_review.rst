@@ -225,9 +225,9 @@ Whole runs: the first-cut netlist with the probes and the bench load was stopped
      - one run at tt
    * - system
      - 64
-     - over 62
-     - over 62
-     - ``rusage all`` of the CI run at tt; the other corners were still running at 62 CPU-minutes
+     - over 85
+     - over 85
+     - ``rusage all`` of the CI run at tt; at the other corners the run was stopped by the 90-minute limit
    * - planted faults
      - under 0.2
      -
