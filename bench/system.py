@@ -273,7 +273,11 @@ def report(workdir, load, probes, step):
         print(f"vout_drift_mv = {(late - vout_read) * 1e3:.2f}")
 
     if step:
-        t_step = t[-1] - STEP_RUN
+        # the control block steps the load when the run after LOCK ends
+        t_step = t_lock + RUN_AFTER_LOCK
+        if t[-1] < t_step + STEP_RUN - 1e-6:
+            print("the run ends before the load step has run its length", file=sys.stderr)
+            return 1
         after_step = t > t_step
         stepped = cycle_average(t, vout, wave["pha"], t[-1] - READ_WINDOW, t[-1])
         print(f"vout_after_step_v = {stepped:.4f}")
