@@ -24,6 +24,10 @@ vt0 tapin0 0 pwl(0 0 {t11} 0 {t11+1u} 1.5 {t9} 1.5 {t9+1u} 0)
 vt1 tapin1 0 pwl(0 0 {t9} 0 {t9+1u} 1.5 {t7} 1.5 {t7+1u} 0)
 vt2 tapin2 0 pwl(0 0 {t7} 0 {t7+1u} 1.5)
 
+* trtol=20 takes 40 % fewer points than the default 7; over the first 200 us at tt the
+* cycle-averaged VOUT agrees with the default within 0.3 mV (hand runs; design note "System bench solver settings")
+.options trtol=20
+
 .control
 set num_threads=1
 noise v(kickout) vkickbias dec 10 1k 10meg

@@ -77,14 +77,19 @@ xsink VOUT 0 sink current={{iload}}
 vstepon stepon 0 dc 0
 bstep VOUT 0 i = {istep} * v(stepon) * (1 - exp(-max(v(VOUT), 0) / 20m))
 
-* klu: a quarter of the run time of the default solver on this netlist; bypass: 5 % less
-.options klu bypass=1
+* klu: a quarter of the run time of the default solver on this netlist. Its default pivot
+* tolerance let the refactored matrix go inaccurate once VOUT passed 1.3 V, at 8 Newton
+* iterations a point; pivrel=0.1 keeps 3.3. No bypass: bypassed devices lifted VOUT by
+* 50 to 100 mV within 110 us, and took it to 0.4 V with a 2 ns step. trtol=20 and a 50 ns
+* step limit take 30 % fewer points and agree with a 2 ns step within 1 mV of VOUT
+* (design note "System bench solver settings").
+.options klu pivrel=0.1 trtol=20
 
 .control
 set num_threads=1
 save {waves}
 stop when v(LOCK) > 0.75
-tran 10n {longest}
+tran 50n {longest}
 let last = length(time) - 1
 let tend = time[last] + {after}
 delete all
