@@ -83,7 +83,11 @@ bstep VOUT 0 i = {istep} * v(stepon) * (1 - exp(-max(v(VOUT), 0) / 20m))
 * 50 to 100 mV within 110 us, and took it to 0.4 V with a 2 ns step. trtol=20 and a 50 ns
 * step limit take 30 % fewer points and agree with a 2 ns step within 1 mV of VOUT
 * (design note "System bench solver settings").
-.options klu pivrel=0.1 trtol=20
+* Gear: with the trapezoidal rule at trtol=20 the FSM's supply current rang from step to step
+* after clock edges, and three runs of ten at ss_cold and ff_hot ended with a corrupted tap
+* register; Gear's damping keeps VOUT within 2 mV of the trapezoidal 2 ns reference from 50 us
+* on, with PGOOD 1.2 us later.
+.options klu pivrel=0.1 trtol=20 method=gear
 
 .control
 set num_threads=1

@@ -32,3 +32,14 @@ The system deck runs `.options klu pivrel=0.1 trtol=20` with a 50 ns step limit:
 
 ## The same tolerance in clamp_taps
 clamp_taps (default solver, no bypass) over its first 200 us at tt: the default trtol took 17,707 points; trtol=20 took 10,556 and two thirds of the time, with the cycle-averaged VOUT within 0.3 mV of the default in every 20 us window; trtol=20 with a 50 ns limit was 1.7 mV off and is not used, since the clamp_settled row reads a 1 mV move.
+
+## Cause 3: a corrupted tap register under the trapezoidal rule at trtol=20
+With `klu pivrel=0.1 trtol=20` and the trapezoidal rule, three whole runs of ten (hand runs of the system bench and of the whole-circuit cases) went wrong in the FSM:
+
+- ff_hot, 200 mV, 1 uA: the tap stepped correctly from 13 to 11 stages when the trial began (306.25 us), but 8 ns after the next state clock edge (308.25 us, the first early check) the tap read-back changed with no clock edge, to 7 and then 9 stages; VOUT fell to 0.87 V and PGOOD fell at 462.9 us. The FSM's supply current alternated in sign from one time step to the next (about +-100 uA at 3 ns steps) right after the event.
+- ss_cold, 300 mV, 5 uA: LOCK on 7 stages after one trial, which the sequence cannot reach.
+- ff_hot, 150 mV, 0.1 uA: LOCK 281.7 us after PGOOD, before two settling windows had passed.
+
+The same alternation of the FSM's supply current appears at many clock edges of every trapezoidal run (90 runs of four or more sign changes at tt, 341 with the earlier default settings), where it did no harm. The ff_hot deck rerun with another list of saved vectors, which changes the rounding and so the trajectory, did not go wrong up to 330 us, so the event depends on where the steps fall. Trapezoidal ringing that flips a latch is the suspect; a race of the circuit is not excluded by these runs.
+
+Gear integration (`method=gear`) has no such ringing. Over the first 120 us at tt it keeps the cycle-averaged VOUT within 2 mV of the trapezoidal 2 ns reference from 50 us on (9 mV lower at 20 to 40 us), PGOOD 1.2 us later and the input power 0.2 % higher; its damping lowers the phase peak by 4.5 %, so its start-up figures lean to the safe side. The system deck runs Gear.
