@@ -43,3 +43,6 @@ With `klu pivrel=0.1 trtol=20` and the trapezoidal rule, three whole runs of ten
 The same alternation of the FSM's supply current appears at many clock edges of every trapezoidal run (90 runs of four or more sign changes at tt, 341 with the earlier default settings), where it did no harm. The ff_hot deck rerun with another list of saved vectors, which changes the rounding and so the trajectory, did not go wrong up to 330 us, so the event depends on where the steps fall. Trapezoidal ringing that flips a latch is the suspect; a race of the circuit is not excluded by these runs.
 
 Gear integration (`method=gear`) has no such ringing. Over the first 120 us at tt it keeps the cycle-averaged VOUT within 2 mV of the trapezoidal 2 ns reference from 50 us on (9 mV lower at 20 to 40 us), PGOOD 1.2 us later and the input power 0.2 % higher; its damping lowers the phase peak by 4.5 %, so its start-up figures lean to the safe side. The system deck runs Gear.
+
+## Open: FSM flops that flip between clock edges
+Gear did not end the corruption: of six whole-circuit runs with Gear, three changed the FSM's state with no clock edge (tt, 200 mV, 1 uA: the 7-stage trial began 154 us into the 9-stage trial's 256 us window; ss_cold, 200 mV, 1 uA: 9 stages after an abort to 13; ff_hot, 300 mV, 5 uA: 11, then 7 and 9 stages), each about 10 ns after a state clock edge. A rerun of the ff_hot, 5 uA deck with the FSM's internal nodes saved (which moves the trajectory) shows it happening: 8 ns after the state clock edge at 319.25 us, in one time step of 1.4 ns, the BYP1 flop went from 0 to 1 while CLK, the state clock, PGOOD, the reset synchroniser and the stage register stayed still; at 371.26 us BYP2 did the same. The only other activity at that moment is the comparator, whose strobe began with that edge and whose regeneration dips VOUT by 7 mV. A flop that changes state inside one long step while another latch regenerates points to Newton landing in the other state of a bistable cell, that is, to the solver; a real disturbance is not excluded. Steps limited to well below the comparator's regeneration time around every strobe are the next thing to try. Until this is settled the system bench's tap and LOCK time are not trusted, and the row fsm_state_corruption stays in signoff/pending.
