@@ -186,9 +186,11 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
 System bench CPU
 ----------------
 
-The profile comes from hand runs of the system deck with ngspice's ``rusage all`` at tt, one thread each, with other simulations beside them, so CPU-seconds are only comparable within a pair run together. On the first-cut netlist, 100 us from zero charge (PGOOD at 39.7 us) took 18,334 time points (183 a microsecond), 59,021 Newton iterations (3.2 a point) and 134 CPU-seconds of analysis, 70 % of it in device evaluation and 15 % in factoring, after 16 s of netlist expansion. The same run without the FSM took 17,888 points and 17 CPU-seconds, so the FSM's 996 transistors, evaluated at every point, cost 87 % of the time, while the points are set by the oscillator and the pump. A plain clock without the resolved edges took 25 % fewer points and 19 % fewer iterations. ``bypass=1`` cut the device evaluation by 11 % and is used. A 50 ns step limit with ``trtol=20`` took 28 % fewer points and 24 % fewer iterations, but was not adopted because its figures were not checked in a whole run. The one change that mattered came from the sampler: the margin capacitor's floating plate had raised the whole circuit to 13.7 iterations a point, five times the first cut's cost (doc/notes/sampler-margin-node.md).
+The profile comes from hand runs of the system deck with ngspice's ``rusage all`` at tt, one thread each, with other simulations beside them, so CPU-seconds are only comparable within a pair run together. On the first-cut netlist, 100 us from zero charge (PGOOD at 39.7 us) took 18,334 time points (183 a microsecond), 59,021 Newton iterations (3.2 a point) and 134 CPU-seconds of analysis, 70 % of it in device evaluation and 15 % in factoring, after 16 s of netlist expansion. The same run without the FSM took 17,888 points and 17 CPU-seconds, so the FSM's 996 transistors, evaluated at every point, cost 87 % of the time, while the points are set by the oscillator and the pump. A plain clock without the resolved edges took 25 % fewer points and 19 % fewer iterations. ``bypass=1`` cut the device evaluation by 11 %, but it moved the results and is no longer used (below). The one change that mattered came from the sampler: the margin capacitor's floating plate had raised the whole circuit to 13.7 iterations a point, five times the first cut's cost (doc/notes/sampler-margin-node.md).
 
-Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. In the CI run of commit b0315d6 (extracted pump, present FSM, sampler and detector) the tt run took 3822 CPU-seconds (64 CPU-minutes) for 962 us: 190,482 time points (198 a microsecond, as before) but 1,504,683 Newton iterations, 7.9 a point against the first cut's 3.2 before PGOOD. The iterations, not the points, are what is left to find (a node of the new blocks that the solver cannot settle after PGOOD, as the margin plate was before it). The budget of 30 CPU-minutes a corner is missed (pending ``system_cpu``), and the bench's minutes are 240.
+Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. In the CI run of commit b0315d6 the tt run took 3822 CPU-seconds (64 CPU-minutes) for 962 us: 190,482 time points and 1,504,683 Newton iterations, 7.9 a point.
+
+Cause and change (design note "System bench solver settings"): the 7.9 iterations came from KLU's default pivot tolerance, not from a node of the circuit; ``pivrel=0.1`` brings them back to 3.3. ``bypass=1`` made the results wrong (VOUT 50 to 100 mV high within 110 us, and a collapse to 0.4 V with a 2 ns step) and is dropped. ``trtol=20`` with a 50 ns step limit takes 30 % fewer points and agrees with a 2 ns step within 1 mV. With the trapezoidal rule the FSM's supply current rang after clock edges, and the deck now uses Gear integration, which keeps VOUT within 2 mV of the trapezoidal reference from 50 us on. Hand runs with these settings, seven simulations beside each: 42 CPU-minutes at tt (LOCK at 1113 us, two winning trials), 34 at ss_cold and 32 at ff_hot (deck of the ff_hot run with Gear in place of the trapezoidal rule). The budget of 30 CPU-minutes a corner is still missed (pending ``system_cpu``). In these runs FSM flops also changed state between clock edges (pending ``fsm_state_corruption``), so the tap and LOCK times of the system bench are not trusted yet.
 
 .. list-table:: CPU per bench and corner, CPU-minutes
    :header-rows: 1
@@ -209,10 +211,10 @@ Whole runs: the first-cut netlist with the probes and the bench load was stopped
      - 1.4
      - hand runs of ``signoff sim signoff/pump.toml pump_drive``
    * - clamp_taps
-     - about 8
-     - about 8
-     - about 8
-     - 7.3 CPU-minutes at tt for a 3.9 ms run with a 20 ns step, scaled to 4.4 ms
+     - 6.6
+     - not measured
+     - not measured
+     - ``/usr/bin/time`` around ``signoff sim`` at tt with trtol=20, one core
    * - pgood, 21 runs
      - 0.6
      - 0.6
@@ -224,10 +226,10 @@ Whole runs: the first-cut netlist with the probes and the bench load was stopped
      - not measured
      - one run at tt
    * - system
-     - 64
-     - over 85
-     - over 85
-     - ``rusage all`` of the CI run at tt; at the other corners the run was stopped by the 90-minute limit
+     - 42
+     - 34
+     - 32
+     - ``rusage all`` of hand runs with KLU pivrel=0.1, Gear, trtol=20, 50 ns, seven runs beside each (the CI run of b0315d6 took 64 at tt with the old settings)
    * - planted faults
      - under 0.2
      -
