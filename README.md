@@ -26,9 +26,9 @@ The limits are the specification's. Rows marked (own) are the project's own.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 86.7 mV | 129.4 mV | 74.7 mV |
-| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.816 V | not finished | not finished |
-| PGOOD time from zero charge (pgood_time) | at most 200 us | 39.1 us | not finished | not finished |
-| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 267.8 uW | | |
+| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.765 V * | 1.656 V * | 1.763 V * |
+| PGOOD time from zero charge (pgood_time) | at most 200 us | 39.7 us * | 51.9 us * | 40.3 us * |
+| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 268.8 uW * | | |
 | Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.68 % (missed) | | |
 | PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.147 to 1.280 V | 1.112 to 1.261 V | 1.104 to 1.265 V |
 | PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 247 to 316 mV | 183 to 298 mV | 288 to 320 mV |
@@ -41,7 +41,7 @@ The limits are the specification's. Rows marked (own) are the project's own.
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Every figure comes from the CI run of commit b0315d6 (`bash .ci/run` on a fresh clone with an empty HOME, `signoff run` of both configurations). The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench and CI did not run it), and every other block is the schematic. At tt the calibration rejected its first trial and kept 13 stages (TAP = 3), LOCK rose 832 us after the step, and VOUT 100 us after the read window was 42 mV lower than the read, more than the 10 mV of finding R2. The system bench took 64 CPU-minutes at tt, and at ss_cold and ff_hot it was stopped by its 90-minute limit after about 85 CPU-minutes, so vout_1u and pgood_time have no figure there and that `signoff run` ended SIGNOFF FAIL. The bench's minutes are now 240, and the whole run has not been repeated with them. Its CPU is above the plan's budget of 30 minutes a corner (see the design review). The drawn pump's layout, budgets and checks are described in the document Pump layout.
+Figures marked * come from hand runs of the system bench (`signoff sim signoff/rigstart.toml system --corner C`) with the solver settings of commit 356408a and Gear integration (the ff_hot figure from the same deck rerun by hand with Gear); they replace the CI run of b0315d6, whose system figures carried the error of ngspice's bypass (design note "System bench solver settings"). In these runs FSM flops changed state between clock edges (signoff/pending, fsm_state_corruption), so the locked taps of the system bench are not trusted yet. Every figure comes from the CI run of commit b0315d6 (`bash .ci/run` on a fresh clone with an empty HOME, `signoff run` of both configurations). The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench and CI did not run it), and every other block is the schematic. At tt the calibration rejected its first trial and kept 13 stages (TAP = 3), LOCK rose 832 us after the step, and VOUT 100 us after the read window was 42 mV lower than the read, more than the 10 mV of finding R2. The system bench took 64 CPU-minutes at tt, and at ss_cold and ff_hot it was stopped by its 90-minute limit after about 85 CPU-minutes, so vout_1u and pgood_time have no figure there and that `signoff run` ended SIGNOFF FAIL. The bench's minutes are now 240, and the whole run has not been repeated with them. Its CPU is above the plan's budget of 30 minutes a corner (see the design review). The drawn pump's layout, budgets and checks are described in the document Pump layout.
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
