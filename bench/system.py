@@ -84,9 +84,9 @@ bstep VOUT 0 i = {istep} * v(stepon) * (1 - exp(-max(v(VOUT), 0) / 20m))
 * step limit take 30 % fewer points and agree with a 2 ns step within 1 mV of VOUT
 * (design note "System bench solver settings").
 * Gear: with the trapezoidal rule at trtol=20 the FSM's supply current rang from step to step
-* after clock edges, and three runs of ten at ss_cold and ff_hot ended with a corrupted tap
-* register; Gear's damping keeps VOUT within 2 mV of the trapezoidal 2 ns reference from 50 us
-* on, with PGOOD 1.2 us later.
+* after clock edges; Gear has no such ringing and keeps VOUT within 2 mV of the trapezoidal
+* 2 ns reference from 50 us on, with PGOOD 1.2 us later. It did not end the FSM flops that
+* change state between clock edges (signoff/pending, fsm_state_corruption).
 .options klu pivrel=0.1 trtol=20 method=gear
 
 .control
