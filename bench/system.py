@@ -31,6 +31,13 @@ KICK_LENGTH = 10e-6
 STEP_RUN = 300e-6
 TOP_LEVEL = ROOT / "spice/rigstart.spice"
 PUMP = "xpump"
+FSM = "xfsm"
+# In a hand run at ff_hot every output of the FSM crossed half of VOUT within 0.6 ns of its
+# clock's crossing, while the flops that flipped with no edge (design note "System bench
+# solver settings") did so 7 to 9 ns after it, with VOUT at 1.66 V or more; a change later
+# than this, with reset released, has no clock edge to cause it. The run prints its
+# slowest on-time change, so the margin is seen at each corner.
+LATE_CHANGE = 5e-9
 # the state runs on every second clock, and every calibration holds the reference
 # and the final tap for a settling window each at least, so an earlier LOCK means
 # the logic went wrong
@@ -85,13 +92,16 @@ bstep VOUT 0 i = {istep} * v(stepon) * (1 - exp(-max(v(VOUT), 0) / 20m))
 * (design note "System bench solver settings").
 * Gear: with the trapezoidal rule at trtol=20 the FSM's supply current rang from step to step
 * after clock edges; Gear has no such ringing and keeps VOUT within 2 mV of the trapezoidal
-* 2 ns reference from 50 us on, with PGOOD 1.2 us later. It did not end the FSM flops that
-* change state between clock edges (signoff/pending, fsm_state_corruption).
+* 2 ns reference from 50 us on, with PGOOD 1.2 us later.
+* Gear did not end the FSM flops that change state between clock edges; trtol 10, trtol 7
+* with plain falling clock edges and chgtol=1e-15 let them flip too in some hand runs, at 25
+* to 45 % more Newton iterations (design note "System bench solver settings"). The run
+* counts such changes (fsm_late_changes), and signoff/pending lists them.
 .options klu pivrel=0.1 trtol=20 method=gear
 
 .control
 set num_threads=1
-save {waves}
+save {waves} {flop_waves}
 stop when v(LOCK) > 0.75
 tran 50n {longest}
 let last = length(time) - 1
@@ -102,6 +112,8 @@ resume
 {step}
 rusage all
 wrdata system.txt {waves}
+set wr_singlescale
+wrdata system_fsm.txt {flop_waves}
 .endc
 .end
 """
@@ -204,6 +216,92 @@ def flat_top_level():
     return "\n".join(netlist), probes
 
 
+def fsm_flops(netlist_path, top_level):
+    """Clock, reset and output nodes of every flip-flop of the FSM, named at the top level.
+
+    The flip-flops are the kit cells with CLK and Q pins in the FSM's subcircuit;
+    its ports are mapped to the nets of its instance, its inner nets are named
+    through the instance. Returns a list of (clock, reset, output) node names.
+    """
+    text = Path(netlist_path).read_text().splitlines()
+    pins, bodies, name = {}, {}, None
+    for line in text:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1]
+            pins[name] = [field for field in fields[2:] if "=" not in field]
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and not keyword.startswith("*"):
+            bodies[name].append(fields)
+    instance = next((line.split() for line in top_level.splitlines()
+                     if line.split() and line.split()[0] == FSM), None)
+    if instance is None:
+        raise RuntimeError(f"the top level has no {FSM}")
+    cell = instance[-1]
+    if cell not in pins:
+        raise RuntimeError(f"{cell} is not in the netlist")
+    ports = dict(zip(pins[cell], instance[1:-1]))
+
+    def top(net):
+        return ports.get(net, f"{FSM}.{net}")
+
+    flops = []
+    for fields in bodies[cell]:
+        kind = fields[-1]
+        if kind not in pins or not {"CLK", "Q", "RESET_B"} <= set(pins[kind]):
+            continue
+        nets = dict(zip(pins[kind], fields[1:-1]))
+        flops.append((top(nets["CLK"]), top(nets["RESET_B"]), top(nets["Q"])))
+    if not flops:
+        raise RuntimeError(f"no flip-flops found in {cell}")
+    return flops
+
+
+def flop_nodes(flops):
+    nodes = []
+    for flop in flops:
+        for node in flop:
+            if node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def late_changes(workdir, flops, t_pgood):
+    """Changes of a flip-flop's output later than LATE_CHANGE after its clock's rise.
+
+    Changes while or just after the flip-flop's reset is low are the reset's own.
+    Returns the list of (time, output, delay after the clock) and the longest delay
+    of the changes on time.
+    """
+    nodes = flop_nodes(flops)
+    wave = read_wrdata(workdir / "system_fsm.txt", ["vout"] + nodes)
+    t, half = wave["x"], wave["vout"] / 2
+    late, slowest = [], 0.0
+    for clock, reset, output in flops:
+        high = wave[clock] > half
+        rises = t[1:][~high[:-1] & high[1:]]
+        in_reset = wave[reset] < half
+        out = wave[output] > half
+        for index in np.nonzero(out[:-1] != out[1:])[0] + 1:
+            if t[index] <= t_pgood:
+                continue
+            recent = (t >= t[index] - 20e-9) & (t <= t[index])
+            if in_reset[recent].any():
+                continue
+            before = rises[rises <= t[index]]
+            delay = t[index] - before[-1] if len(before) else np.inf
+            if delay > LATE_CHANGE:
+                late.append((float(t[index]), output, float(delay)))
+            else:
+                slowest = max(slowest, float(delay))
+    return late, slowest
+
+
 def settle_clocks():
     source = (ROOT / "rtl/cal_fsm.sv").read_text()
     match = re.search(r"parameter int SETTLE_CLOCKS = (\d+)", source)
@@ -225,7 +323,7 @@ def own_current(t, wave, blocks, start, stop):
     return cycle_average(t, total, wave["pha"], start, stop)
 
 
-def report(workdir, load, probes, step):
+def report(workdir, load, probes, step, flops):
     blocks = [probe for probe in probes if probe != f"vprobe_{PUMP}"]
     wave = read_wrdata(workdir / "system.txt", NAMES + probes)
     t, vout = wave["x"], wave["vout"]
@@ -239,6 +337,13 @@ def report(workdir, load, probes, step):
     print(f"t_pgood_us = {t_pgood * 1e6:.2f}")
     print(f"vout_at_pgood_v = {np.interp(t_pgood, t, vout):.4f}")
     print(f"i_own_before_pgood_ua = {own_current(t, wave, blocks, t_pgood - 10e-6, t_pgood) * 1e6:.3f}")
+
+    late, slowest = late_changes(workdir, flops, t_pgood)
+    for when, output, delay in late:
+        print(f"{output} changed at {when * 1e6:.4f} us, {delay * 1e9:.1f} ns after its clock",
+              file=sys.stderr)
+    print(f"fsm_late_changes = {len(late)}")
+    print(f"fsm_slowest_change_ns = {slowest * 1e9:.2f}")
 
     t_lock = first_high(t, wave["lock"], vout, after=t_pgood)
     if t_lock is None:
@@ -305,18 +410,21 @@ def main():
     print(f"kick_na = {sigma * 1e9:.1f}")
     top_level, probes = flat_top_level()
     waves = " ".join(WAVES + [f"i({probe})" for probe in probes])
+    flops = fsm_flops(os.environ["SIGNOFF_NETLIST"], top_level)
+    flop_waves = " ".join(f"v({node})" for node in ["VOUT"] + flop_nodes(flops))
     deck = RUN_DECK.format(vdd=vdd, iload=load, istep=step, root=ROOT,
                            header=os.environ["SIGNOFF_HEADER"],
                            netlist=os.environ["SIGNOFF_NETLIST"],
                            coils=(ROOT / "bench/coils.inc").read_text(),
                            kick=kick_sources(sigma, seed),
                            clock=clock_reference(),
-                           top_level=top_level, waves=waves,
+                           top_level=top_level, waves=waves, flop_waves=flop_waves,
                            step=STEP_CONTROL.format(run=STEP_RUN) if step else "",
                            longest=LONGEST_RUN, after=RUN_AFTER_LOCK)
     (workdir / "system.txt").unlink(missing_ok=True)
+    (workdir / "system_fsm.txt").unlink(missing_ok=True)
     ngspice(deck, "system_run", workdir)
-    return report(workdir, load, probes, step)
+    return report(workdir, load, probes, step, flops)
 
 
 if __name__ == "__main__":
