@@ -44,5 +44,31 @@ The same alternation of the FSM's supply current appears at many clock edges of 
 
 Gear integration (`method=gear`) has no such ringing. Over the first 120 us at tt it keeps the cycle-averaged VOUT within 2 mV of the trapezoidal 2 ns reference from 50 us on (9 mV lower at 20 to 40 us), PGOOD 1.2 us later and the input power 0.2 % higher; its damping lowers the phase peak by 4.5 %, so its start-up figures lean to the safe side. The system deck runs Gear.
 
-## Open: FSM flops that flip between clock edges
-Gear did not end the corruption: of six whole-circuit runs with Gear, three changed the FSM's state with no clock edge (tt, 200 mV, 1 uA: the 7-stage trial began 154 us into the 9-stage trial's 256 us window; ss_cold, 200 mV, 1 uA: 9 stages after an abort to 13; ff_hot, 300 mV, 5 uA: 11, then 7 and 9 stages), each about 10 ns after a state clock edge. A rerun of the ff_hot, 5 uA deck with the FSM's internal nodes saved (which moves the trajectory) shows it happening: 8 ns after the state clock edge at 319.25 us, in one time step of 1.4 ns, the BYP1 flop went from 0 to 1 while CLK, the state clock, PGOOD, the reset synchroniser and the stage register stayed still; at 371.26 us BYP2 did the same. The only other activity at that moment is the comparator, whose strobe began with that edge and whose regeneration dips VOUT by 7 mV. A flop that changes state inside one long step while another latch regenerates points to Newton landing in the other state of a bistable cell, that is, to the solver; a real disturbance is not excluded. Steps limited to well below the comparator's regeneration time around every strobe are the next thing to try. Until this is settled the system bench's tap and LOCK time are not trusted, and the row fsm_state_corruption stays in signoff/pending.
+## Open: FSM flops that change state between clock edges
+Gear did not end the corruption: of six whole-circuit runs with Gear, three changed the FSM's state with no clock edge (tt, 200 mV, 1 uA: the 7-stage trial began 154 us into the 9-stage trial's 256 us window; ss_cold, 200 mV, 1 uA: 9 stages after an abort to 13; ff_hot, 300 mV, 5 uA: 11, then 7 and 9 stages), each about 10 ns after a state clock edge. The CI run of d305dd0 shows the same at tt (the 7-stage trial began at 741 us, 154 us into the 9-stage window) and at ss_cold (9 stages at 537 us after the abort to 13 stages at 417 us).
+
+### What the saved flop outputs show
+Runs of the ff_hot, 300 mV, 5 uA system deck with every flip-flop output of the FSM saved (the extra saves did not move the trajectory: the base deck flipped at the same instants as the run without them) show changes 7 to 9 ns after a state clock edge, inside one time step of 1.3 to 1.4 ns in which VOUT dips by 4 to 11 mV, with CLK, the state clock, PGOOD and the reset synchroniser steady at every point. In the tt run below, BYP0, BYP1 and two count bits changed together at 337.2594 us, 8.5 ns after the edge, as a clock edge would have changed them; each event came after a state clock edge that started a comparator strobe. Every on-time change in these runs came within 0.6 ns of its clock.
+
+### Settings tried
+ff_hot, 300 mV, 5 uA, 0 to 480 us, each run alone on one core with other runs beside it (so CPU-seconds compare only roughly; iterations are the better measure). These runs were made with plain ngspice, without the start-up file that signoff writes (`ngbehavior=hsa`, no model check), so they show what the solver does, not CI's exact trajectory. A run is "same sequence" when it made the same 989 flop changes and 46 strobes as the trtol 7 run.
+
+| Setting (KLU pivrel=0.1, Gear, 50 ns, unless named) | Late changes | Strobes | Points | Newton iterations |
+|---|---|---|---|---|
+| trtol 20, 0.5 ns points through 3 ns of each clock edge (the system deck) | 2 (BYP1 at 319.26 us, BYP2 at 371.26 us) | 20 | 69,135 | 261,504 |
+| the same, reltol 1.0001e-3 (another trajectory) | 1 (stage_2 at 355.26 us) | 15 | 68,001 | 249,297 |
+| trtol 14 | 0, same sequence | 46 | 78,837 | 297,075 |
+| trtol 10 | 1 (BYP0 at 327.26 us) | 46 | 88,281 | 330,232 |
+| trtol 7 | 0, same sequence | 46 | 104,204 | 384,114 |
+| trtol 7, falling clock edges without the 0.5 ns points | 1 (stage_1 at 326.26 us) | 43 | 92,958 | 394,169 |
+| 0.5 ns points through 15 ns of each rising edge | 0, same sequence | 46 | 119,160 | 367,451 |
+| chgtol 1e-15 | 0, same sequence | 46 | 97,306 | 364,552 |
+| chgtol 1e-15, both clock edges without the 0.5 ns points | 0, same sequence | 46 | 71,830 | 350,803 |
+| chgtol 1e-16 | 0, same sequence | 46 | 130,278 | 462,607 |
+| chgtol 1e-17 | 0, same sequence | 46 | 175,455 | 599,570 |
+| points through 15 ns of rising edges (2 ns apart after 3 ns), falling edges without points | 115: the flops followed falling CLK edges | 1 | 69,711 | 284,613 |
+
+chgtol was tried because the truncation error of a charge is judged against the larger of the charge and chgtol, and the default 1e-14 C is above the 1 to 4 fC of a logic cell's inner node. It did not hold on other decks: with chgtol 1e-15 the tt, 200 mV, 1 uA deck (0 to 900 us) changed 6 outputs late (the coherent update at 337.26 us above), the same deck without the edge points 1 (BYP2 at 681.26 us, 9.1 ns after the edge), and the ff_hot, 200 mV, 1 uA deck (0 to 800 us) 14, after which VOUT fell to 0.79 V. Every setting that ended the changes in the one ff_hot trajectory cost 14 to 130 % more iterations, and none was shown to end them in general, so the system deck keeps trtol 20 with the default chgtol.
+
+### What the bench does now
+The system bench saves every flip-flop output of the FSM with its clock and reset and prints `fsm_late_changes`, the number of output changes more than 5 ns after their clock's rising edge with reset released, and `fsm_slowest_change_ns`, the slowest on-time change. The project's row fsm_late_changes holds it at 0. Solver or circuit is still not settled: a comparator regenerating from a small input, strobed at that edge, and Newton landing logic latches in their other state inside a long step would both fit what was seen; a run with internal nodes of the comparator and one flip-flop saved around an event is the next step. Until the row is met, the system bench's locked tap and LOCK time are not trusted.
