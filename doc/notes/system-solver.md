@@ -68,7 +68,10 @@ ff_hot, 300 mV, 5 uA, 0 to 480 us, each run alone on one core with other runs be
 | chgtol 1e-17 | 0, same sequence | 46 | 175,455 | 599,570 |
 | points through 15 ns of rising edges (2 ns apart after 3 ns), falling edges without points | 115: the flops followed falling CLK edges | 1 | 69,711 | 284,613 |
 
-chgtol was tried because the truncation error of a charge is judged against the larger of the charge and chgtol, and the default 1e-14 C is above the 1 to 4 fC of a logic cell's inner node. It did not hold on other decks: with chgtol 1e-15 the tt, 200 mV, 1 uA deck (0 to 900 us) changed 6 outputs late (the coherent update at 337.26 us above), the same deck without the edge points 1 (BYP2 at 681.26 us, 9.1 ns after the edge), and the ff_hot, 200 mV, 1 uA deck (0 to 800 us) 14, after which VOUT fell to 0.79 V. Every setting that ended the changes in the one ff_hot trajectory cost 14 to 130 % more iterations, and none was shown to end them in general, so the system deck keeps trtol 20 with the default chgtol.
+chgtol was tried because the truncation error of a charge is judged against the larger of the charge and chgtol, and the default 1e-14 C is above the 1 to 4 fC of a logic cell's inner node. It did not hold on other decks: with chgtol 1e-15 the tt, 200 mV, 1 uA deck (0 to 900 us) changed 6 outputs late (the coherent update at 337.26 us above), the same deck without the edge points 1 (BYP2 at 681.26 us, 9.1 ns after the edge), and the ff_hot, 200 mV, 1 uA deck (0 to 800 us) 14, after which VOUT fell to 0.79 V. Rerun with signoff's start-up file (the decks of the CI run of d305dd0, `ngbehavior=hsa`), chgtol 1e-15 gave 5 late changes at tt (0 to 900 us), 1 at ss_cold (0 to 700 us) and 8 at ff_hot (0 to 800 us), and 0 in the ff_hot, 300 mV, 5 uA deck, as without it. Every setting that ended the changes in the one ff_hot trajectory cost 14 to 130 % more iterations, and none was shown to end them in general, so the system deck keeps trtol 20 with the default chgtol.
+
+### Inside one event: a master latch that changed with its clock closed
+The ff_hot, 300 mV, 5 uA deck (plain ngspice, the base settings), rerun to 330 us with the comparator's inner nodes and the inner nodes of the BYP1 flip-flop saved, repeated the event at 319.2589 us. The state clock edge at 319.2507 us strobed the comparator; its node X fell slowly from 4.5 ns on (a small input, regenerating from near balance) and dropped from 1.57 to 0.88 V in the step from 7.56 to 8.94 ns, in which VOUT fell by 7 mV. In that same step the flip-flop's master node (a_543_47#) went from 1.833 to 0.056 V and its slave from 0 to 1.73 V, while its two inner clock nodes stayed at 1.833 and 0 V, so the transmission gate into the master was off and its feedback was closed; the comparator's output CMP stayed high, so the FSM's logic had no input that changed. A master latch cannot change state with its clock closed and its input gate off, so this step is a solution of the discretised equations that the circuit cannot follow: with a 1.4 ns step the latch nodes' capacitance is negligible against their devices' conductance, both states of the latch solve the step, and Newton, perturbed by the comparator's regeneration in the same matrix, converged to the other one. The change is a solver artefact; the FSM's circuit is not its cause. What cures it at a cost the CPU budget allows is still to be found.
 
 ### What the bench does now
-The system bench saves every flip-flop output of the FSM with its clock and reset and prints `fsm_late_changes`, the number of output changes more than 5 ns after their clock's rising edge with reset released, and `fsm_slowest_change_ns`, the slowest on-time change. The project's row fsm_late_changes holds it at 0. Solver or circuit is still not settled: a comparator regenerating from a small input, strobed at that edge, and Newton landing logic latches in their other state inside a long step would both fit what was seen; a run with internal nodes of the comparator and one flip-flop saved around an event is the next step. Until the row is met, the system bench's locked tap and LOCK time are not trusted.
+The system bench saves every flip-flop output of the FSM with its clock and reset and prints `fsm_late_changes`, the number of output changes more than 5 ns after their clock's rising edge with reset released, and `fsm_slowest_change_ns`, the slowest on-time change. The project's row fsm_late_changes holds it at 0. Until the row is met, the system bench's locked tap and LOCK time are not trusted.
