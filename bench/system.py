@@ -93,9 +93,10 @@ bstep VOUT 0 i = {istep} * v(stepon) * (1 - exp(-max(v(VOUT), 0) / 20m))
 * Gear: with the trapezoidal rule at trtol=20 the FSM's supply current rang from step to step
 * after clock edges; Gear has no such ringing and keeps VOUT within 2 mV of the trapezoidal
 * 2 ns reference from 50 us on, with PGOOD 1.2 us later.
-* Gear did not end the FSM flops that change state between clock edges; trtol 10, trtol 7
-* with plain falling clock edges and chgtol=1e-15 let them flip too in some hand runs, at 25
-* to 45 % more Newton iterations (design note "System bench solver settings"). The run
+* Gear did not end the FSM flops that change state between clock edges, a solver artefact
+* (a master latch changed with its clock closed); trtol 10, trtol 7 with plain falling clock
+* edges, chgtol=1e-15 and itl4=5 let them flip too in some hand runs, the first three at 26
+* to 51 % more Newton iterations (design note "System bench solver settings"). The run
 * counts such changes (fsm_late_changes), and signoff/pending lists them.
 .options klu pivrel=0.1 trtol=20 method=gear
 

@@ -67,6 +67,7 @@ ff_hot, 300 mV, 5 uA, 0 to 480 us, each run alone on one core with other runs be
 | chgtol 1e-16 | 0, same sequence | 46 | 130,278 | 462,607 |
 | chgtol 1e-17 | 0, same sequence | 46 | 175,455 | 599,570 |
 | points through 15 ns of rising edges (2 ns apart after 3 ns), falling edges without points | 115: the flops followed falling CLK edges | 1 | 69,711 | 284,613 |
+| itl4=5 (a step needing more than 5 Newton iterations is cut), with signoff's start-up file | 1 (BYP2 at 459.26 us) | 42 | 69,185 | 263,196 |
 
 chgtol was tried because the truncation error of a charge is judged against the larger of the charge and chgtol, and the default 1e-14 C is above the 1 to 4 fC of a logic cell's inner node. It did not hold on other decks: with chgtol 1e-15 the tt, 200 mV, 1 uA deck (0 to 900 us) changed 6 outputs late (the coherent update at 337.26 us above), the same deck without the edge points 1 (BYP2 at 681.26 us, 9.1 ns after the edge), and the ff_hot, 200 mV, 1 uA deck (0 to 800 us) 14, after which VOUT fell to 0.79 V. Rerun with signoff's start-up file (the decks of the CI run of d305dd0, `ngbehavior=hsa`), chgtol 1e-15 gave 5 late changes at tt (0 to 900 us), 1 at ss_cold (0 to 700 us) and 8 at ff_hot (0 to 800 us), and 0 in the ff_hot, 300 mV, 5 uA deck, as without it. Every setting that ended the changes in the one ff_hot trajectory cost 14 to 130 % more iterations, and none was shown to end them in general, so the system deck keeps trtol 20 with the default chgtol.
 
