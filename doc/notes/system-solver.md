@@ -48,7 +48,7 @@ Gear integration (`method=gear`) has no such ringing. Over the first 120 us at t
 Gear did not end the corruption: of six whole-circuit runs with Gear, three changed the FSM's state with no clock edge (tt, 200 mV, 1 uA: the 7-stage trial began 154 us into the 9-stage trial's 256 us window; ss_cold, 200 mV, 1 uA: 9 stages after an abort to 13; ff_hot, 300 mV, 5 uA: 11, then 7 and 9 stages), each about 10 ns after a state clock edge. The CI run of d305dd0 shows the same at tt (the 7-stage trial began at 741 us, 154 us into the 9-stage window) and at ss_cold (9 stages at 537 us after the abort to 13 stages at 417 us).
 
 ### What the saved flop outputs show
-Runs of the ff_hot, 300 mV, 5 uA system deck with every flip-flop output of the FSM saved (the extra saves did not move the trajectory: the base deck flipped at the same instants as the run without them) show changes 7 to 9 ns after a state clock edge, inside one time step of 1.3 to 1.4 ns in which VOUT dips by 4 to 11 mV, with CLK, the state clock, PGOOD and the reset synchroniser steady at every point. In the tt run below, BYP0, BYP1 and two count bits changed together at 337.2594 us, 8.5 ns after the edge, as a clock edge would have changed them; each event came after a state clock edge that started a comparator strobe. Every on-time change in these runs came within 0.6 ns of its clock.
+Runs of the ff_hot, 300 mV, 5 uA system deck with every flip-flop output of the FSM saved (the extra saves did not move the trajectory: the base deck flipped at the same instants as the run without them) show changes 7 to 9 ns after a state clock edge, inside one time step of 1.3 to 1.4 ns in which VOUT dips by 4 to 11 mV, with CLK, the state clock, PGOOD and the reset synchroniser steady at every point. In the tt, 200 mV, 1 uA run with chgtol 1e-15 (below), BYP0, BYP1 and three count bits changed together at 337.2594 us, 8.5 ns after the edge, as a clock edge would have changed them. The events looked at closely (319.26 and 371.26 us in the ff_hot deck, 337.26 us at tt) came after a state clock edge that started a comparator strobe. Every on-time change in the ff_hot runs came within 0.6 ns of its clock.
 
 ### Settings tried
 ff_hot, 300 mV, 5 uA, 0 to 480 us, each run alone on one core with other runs beside it (so CPU-seconds compare only roughly; iterations are the better measure). These runs were made with plain ngspice, without the start-up file that signoff writes (`ngbehavior=hsa`, no model check), so they show what the solver does, not CI's exact trajectory. A run is "same sequence" when it made the same 989 flop changes and 46 strobes as the trtol 7 run.
