@@ -220,9 +220,11 @@ def flat_top_level():
 def fsm_flops(netlist_path, top_level):
     """Clock, reset and output nodes of every flip-flop of the FSM, named at the top level.
 
-    The flip-flops are the kit cells with CLK and Q pins in the FSM's subcircuit;
-    its ports are mapped to the nets of its instance, its inner nets are named
-    through the instance. Returns a list of (clock, reset, output) node names.
+    The flip-flops are the kit cells with a Q pin and a clock pin in the FSM's
+    subcircuit, with or without RESET_B and SET_B; its ports are mapped to the
+    nets of its instance, its inner nets are named through the instance. A
+    flip-flop on a falling clock (CLK_N) is refused, since the check reads rising
+    edges. Returns a list of (clock, asynchronous controls, output) node names.
     """
     text = Path(netlist_path).read_text().splitlines()
     pins, bodies, name = {}, {}, None
@@ -254,10 +256,15 @@ def fsm_flops(netlist_path, top_level):
     flops = []
     for fields in bodies[cell]:
         kind = fields[-1]
-        if kind not in pins or not {"CLK", "Q", "RESET_B"} <= set(pins[kind]):
+        if kind not in pins or "Q" not in pins[kind]:
+            continue
+        if "CLK_N" in pins[kind]:
+            raise RuntimeError(f"{kind} takes a falling clock, which the late-change check does not read")
+        if "CLK" not in pins[kind]:
             continue
         nets = dict(zip(pins[kind], fields[1:-1]))
-        flops.append((top(nets["CLK"]), top(nets["RESET_B"]), top(nets["Q"])))
+        controls = tuple(top(nets[pin]) for pin in ("RESET_B", "SET_B") if pin in nets)
+        flops.append((top(nets["CLK"]), controls, top(nets["Q"])))
     if not flops:
         raise RuntimeError(f"no flip-flops found in {cell}")
     return flops
@@ -265,8 +272,8 @@ def fsm_flops(netlist_path, top_level):
 
 def flop_nodes(flops):
     nodes = []
-    for flop in flops:
-        for node in flop:
+    for clock, controls, output in flops:
+        for node in (clock, *controls, output):
             if node not in nodes:
                 nodes.append(node)
     return nodes
@@ -275,18 +282,20 @@ def flop_nodes(flops):
 def late_changes(workdir, flops, t_pgood):
     """Changes of a flip-flop's output later than LATE_CHANGE after its clock's rise.
 
-    Changes while or just after the flip-flop's reset is low are the reset's own.
-    Returns the list of (time, output, delay after the clock) and the longest delay
-    of the changes on time.
+    Changes while or just after one of the flip-flop's asynchronous controls is
+    low are that control's own. Returns the list of (time, output, delay after the
+    clock) and the longest delay of the changes on time, None when none was on time.
     """
     nodes = flop_nodes(flops)
     wave = read_wrdata(workdir / "system_fsm.txt", ["vout"] + nodes)
     t, half = wave["x"], wave["vout"] / 2
-    late, slowest = [], 0.0
-    for clock, reset, output in flops:
+    late, slowest = [], None
+    for clock, controls, output in flops:
         high = wave[clock] > half
         rises = t[1:][~high[:-1] & high[1:]]
-        in_reset = wave[reset] < half
+        in_reset = np.zeros(t.size, dtype=bool)
+        for control in controls:
+            in_reset |= wave[control] < half
         out = wave[output] > half
         for index in np.nonzero(out[:-1] != out[1:])[0] + 1:
             if t[index] <= t_pgood:
@@ -299,7 +308,7 @@ def late_changes(workdir, flops, t_pgood):
             if delay > LATE_CHANGE:
                 late.append((float(t[index]), output, float(delay)))
             else:
-                slowest = max(slowest, float(delay))
+                slowest = float(delay) if slowest is None else max(slowest, float(delay))
     return late, slowest
 
 
@@ -344,6 +353,9 @@ def report(workdir, load, probes, step, flops):
         print(f"{output} changed at {when * 1e6:.4f} us, {delay * 1e9:.1f} ns after its clock",
               file=sys.stderr)
     print(f"fsm_late_changes = {len(late)}")
+    if slowest is None:
+        print("no FSM output changed on a clock edge after PGOOD", file=sys.stderr)
+        return 1
     print(f"fsm_slowest_change_ns = {slowest * 1e9:.2f}")
 
     t_lock = first_high(t, wave["lock"], vout, after=t_pgood)

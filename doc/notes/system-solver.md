@@ -53,7 +53,7 @@ Runs of the ff_hot, 300 mV, 5 uA system deck with every flip-flop output of the 
 ### Settings tried
 ff_hot, 300 mV, 5 uA, 0 to 480 us, each run alone on one core with other runs beside it (so CPU-seconds compare only roughly; iterations are the better measure). These runs were made with plain ngspice, without the start-up file that signoff writes (`ngbehavior=hsa`, no model check), so they show what the solver does, not CI's exact trajectory. A run is "same sequence" when it made the same 989 flop changes and 46 strobes as the trtol 7 run.
 
-| Setting (KLU pivrel=0.1, Gear, 50 ns, unless named) | Late changes | Strobes | Points | Newton iterations |
+| Setting (KLU pivrel=0.1, Gear, trtol 20, 50 ns, 0.5 ns points through 3 ns of each clock edge, unless named) | Late changes | Strobes | Points | Newton iterations |
 |---|---|---|---|---|
 | trtol 20, 0.5 ns points through 3 ns of each clock edge (the system deck) | 2 (BYP1 at 319.26 us, BYP2 at 371.26 us) | 20 | 69,135 | 261,504 |
 | the same, reltol 1.0001e-3 (another trajectory) | 1 (stage_2 at 355.26 us) | 15 | 68,001 | 249,297 |
