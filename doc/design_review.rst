@@ -190,7 +190,7 @@ The profile comes from hand runs of the system deck with ngspice's ``rusage all`
 
 Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. In the CI run of commit b0315d6 the tt run took 3822 CPU-seconds (64 CPU-minutes) for 962 us: 190,482 time points and 1,504,683 Newton iterations, 7.9 a point.
 
-Cause and change (design note "System bench solver settings"): the 7.9 iterations came from KLU's default pivot tolerance, not from a node of the circuit; ``pivrel=0.1`` brings them back to 3.3. ``bypass=1`` made the results wrong (VOUT 50 to 100 mV high within 110 us, and a collapse to 0.4 V with a 2 ns step) and is dropped. ``trtol=20`` with a 50 ns step limit takes 30 % fewer points and agrees with a 2 ns step within 1 mV. With the trapezoidal rule the FSM's supply current rang after clock edges, and the deck now uses Gear integration, which keeps VOUT within 2 mV of the trapezoidal reference from 50 us on. Hand runs with these settings, seven simulations beside each: 42 CPU-minutes at tt (LOCK at 1113 us, two winning trials), 34 at ss_cold and 32 at ff_hot (deck of the ff_hot run with Gear in place of the trapezoidal rule). The CI run of d305dd0 took 32 / 25 / 30 CPU-minutes at tt / ss_cold / ff_hot, so the budget of 30 CPU-minutes a corner is still missed at tt (pending ``system_cpu``). The CI run of 05376c4, pinned to 2 cores of this machine with other simulations on the other six, took 35.4 / 27.6 / 30.4 CPU-minutes for the same trajectories, and the whole run 71 minutes and 138 CPU-minutes. In these runs FSM flops also changed state between clock edges, so the tap and LOCK times of the system bench are not trusted yet. Hand runs with every FSM flip-flop output saved (design note "System bench solver settings", section on flops that change state between clock edges) put the changes 7 to 9 ns after a state clock edge that strobed the comparator, inside one step of 1.3 to 1.4 ns; trtol 7 or 14, 0.5 ns points through 15 ns of each rising clock edge and chgtol 1e-15 to 1e-17 ended them in the ff_hot, 300 mV, 5 uA deck at 14 to 130 % more Newton iterations, trtol 10 did not, and chgtol 1e-15 did not in the tt and ff_hot decks at 200 mV and 1 uA. A rerun with the inner nodes of the BYP1 flip-flop saved showed its master latch changing state in one step while its inner clock nodes held it closed, which the circuit cannot do, so the changes are a solver artefact. The deck keeps its settings; the bench now prints ``fsm_late_changes`` (outputs changing more than 5 ns after their clock with reset released) and the row of the project's own ``fsm_late_changes`` holds it at 0 (pending while it is missed).
+Cause and change (design note "System bench solver settings"): the 7.9 iterations came from KLU's default pivot tolerance, not from a node of the circuit; ``pivrel=0.1`` brings them back to 3.3. ``bypass=1`` made the results wrong (VOUT 50 to 100 mV high within 110 us, and a collapse to 0.4 V with a 2 ns step) and is dropped. ``trtol=20`` with a 50 ns step limit takes 30 % fewer points and agrees with a 2 ns step within 1 mV. With the trapezoidal rule the FSM's supply current rang after clock edges, and the deck now uses Gear integration, which keeps VOUT within 2 mV of the trapezoidal reference from 50 us on. Hand runs with these settings, seven simulations beside each: 42 CPU-minutes at tt (LOCK at 1113 us, two winning trials), 34 at ss_cold and 32 at ff_hot (deck of the ff_hot run with Gear in place of the trapezoidal rule). The CI run of d305dd0 took 32 / 25 / 30 CPU-minutes at tt / ss_cold / ff_hot, so the budget of 30 CPU-minutes a corner is still missed at tt (pending ``system_cpu``). The CI run of 05376c4, pinned to 2 cores of this machine with other simulations on the other six, took 35.4 / 27.6 / 30.4 CPU-minutes for the same trajectories, and the whole run 71 minutes and 138 CPU-minutes. In these runs FSM flops also changed state between clock edges, so the tap and LOCK times of the system bench are not trusted yet. Hand runs with every FSM flip-flop output saved (design note "System bench solver settings", section on flops that change state between clock edges) put the changes 7 to 9 ns after a state clock edge that strobed the comparator, inside one step of 1.3 to 1.4 ns; trtol 7 or 14, 0.5 ns points through 15 ns of each rising clock edge and chgtol 1e-15 to 1e-17 ended them in the ff_hot, 300 mV, 5 uA deck at 14 to 130 % more Newton iterations, trtol 10 did not, and chgtol 1e-15 did not in the tt and ff_hot decks at 200 mV and 1 uA. A rerun with the inner nodes of the BYP1 flip-flop saved showed its master latch changing state in one step while its inner clock nodes held it closed, which the circuit cannot do, so the changes are a solver artefact. The deck keeps its settings; the bench now prints ``fsm_late_changes`` (outputs changing more than 5 ns after their clock with reset released) and the row of the project's own ``fsm_late_changes`` holds it at 0 (pending while it is missed). Truncation-error probes (a unity-gain copy of each of the 50 latch nodes of the FSM and the comparator onto 1 pF, which loads nothing) were tried on the system decks of 164ffbb by hand: they cost 34 to 109 % more Newton iterations and left 2 late changes at ss_cold and 3 at ff_hot, 300 mV, 5 uA (0 at ff_hot, 200 mV), so they were not kept.
 
 .. list-table:: CPU per bench and corner, CPU-minutes
    :header-rows: 1

@@ -74,5 +74,18 @@ chgtol was tried because the truncation error of a charge is judged against the 
 ### Inside one event: a master latch that changed with its clock closed
 The ff_hot, 300 mV, 5 uA deck (plain ngspice, the base settings), rerun to 330 us with the comparator's inner nodes and the inner nodes of the BYP1 flip-flop saved, repeated the event at 319.2589 us. The state clock edge at 319.2507 us strobed the comparator; its node X fell slowly from 4.5 ns on (a small input, regenerating from near balance) and dropped from 1.57 to 0.88 V in the step from 7.56 to 8.94 ns, in which VOUT fell by 7 mV. In that same step the flip-flop's master node (a_543_47#) went from 1.833 to 0.056 V and its slave from 0 to 1.73 V, while its two inner clock nodes stayed at 1.833 and 0 V, so the transmission gate into the master was off and its feedback was closed; the comparator's output CMP stayed high, so the FSM's logic had no input that changed. A master latch cannot change state with its clock closed and its input gate off, so this step is a solution of the discretised equations that the circuit cannot follow: with a 1.4 ns step the latch nodes' capacitance is negligible against their devices' conductance, both states of the latch solve the step, and Newton, perturbed by the comparator's regeneration in the same matrix, converged to the other one. The change is a solver artefact; the FSM's circuit is not its cause. What cures it at a cost the CPU budget allows is still to be found.
 
+### Truncation-error probes on the latch nodes (not kept)
+If the step were accepted because the cells' inner charges lie under chgtol, putting those nodes under the truncation-error control should end the changes at the cost of the steps in which latches really switch. Each of 50 nodes (the master and slave latch of the 22 flip-flops, the latch of the two clock gates, and the comparator's X, Y, HELD and HELDB) was copied onto 1 pF through a unity-gain voltage-controlled source, which draws nothing from the node, so the circuit was unchanged and the 1 pF charge was far above chgtol. The decks were the system bench's own (signoff sim of 164ffbb, signoff's start-up file), run by hand with the probes added; the base figures come from the same signoff sim runs. Eight to ten runs shared the 8 cores, so only iterations compare.
+
+| Deck | Base: late changes, Newton iterations | With probes: late changes, Newton iterations |
+|---|---|---|
+| tt, 200 mV, 1 uA | 2 (BYP1 and BYP2 at 741.26 us), 598,308 | stopped unfinished |
+| ss_cold, 200 mV, 1 uA | 2, 468,869 | 2 (BYP0 at 373.26 and 397.26 us, 11.4 and 10.5 ns after the edge), 728,446 |
+| ff_hot, 200 mV, 1 uA | 1 (count_6 at 538.26 us), 533,412 | 0, 716,932 |
+| ff_hot, 300 mV, 5 uA | 1 (BYP2 at 459.26 us), 451,918 | 3 (BYP2 at 781.26 us; the reset synchroniser at 299.26 us), 943,388 |
+| ff_hot, 300 mV, 5 uA, plain clock edges (1 ns ramps, no 0.5 ns points) | | 7 (BYP2 at 305.26 us, 9.5 ns after the edge; the reset synchroniser at 595.75 us, on a falling edge; four changes at 67.25 and 72.25 us just before their clock crossed half of VOUT), 534,306 |
+
+The probes cost 34 to 109 % more iterations and did not end the changes. In the ss_cold event at 373.26 us the solver's steps grew to 2.2 ns after the edge's points, and in the step from 10.59 to 12.55 ns after the edge, with VOUT falling by 2.4 mV and the state clock steady at 1.64 V, BYP0 went from 1.644 to 0.099 V with its slave's probe in place, so the step was accepted with a whole swing of a probed node. A likely reason, not checked in the solver's code: ngspice judges a charge's truncation error against reltol times the larger of the charge and the capacitor's own current in the step, so a swing in one step brings its own large tolerance, and trtol 20 multiplies it. The bench was left without probes.
+
 ### What the bench does now
 The system bench saves every flip-flop output of the FSM with its clock and reset and prints `fsm_late_changes`, the number of output changes more than 5 ns after their clock's rising edge with reset released, and `fsm_slowest_change_ns`, the slowest on-time change. The project's row fsm_late_changes holds it at 0. Until the row is met, the system bench's locked tap and LOCK time are not trusted.
