@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A trial step lowers VOUT by about 0.18 V while the FSM draws its calibrating current. Where VOUT settles close to the rising threshold, PGOOD can fall, reset the FSM and start trial, brown-out and retrial again.
      - major
      - The detector's hysteresis is 219 mV or more over 20 seeds at every corner, and at 200 mV and 1 uA the clamp holds VOUT near 1.7 V, about 0.8 V above the falling threshold.
-     - ``pgood`` over 20 seeds at each corner. ``system`` at tt gives no figure unless PGOOD stays high from its rise to the end of the read window. The weak-input case (150 mV, 2 uA) is not run yet and is listed as pending.
+     - ``pgood`` over 20 seeds at each corner. ``system`` at tt gives no figure unless PGOOD stays high from its rise to the end of the read window. The weak-input case (150 mV, 2 uA) at every corner is in the section Whole-circuit cases: PGOOD rose only at tt and stayed high to the end of the run, where LOCK came too early after a late FSM change (pending ``pgood_cycling``).
    * - S2
      - The FSM must calibrate at every VOUT at which PGOOD is still high, which at ss and 0 C is 0.9 V and below, with a 1 MHz clock.
      - major
@@ -182,6 +182,37 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
      - minor
      - A transient measurement of both ratios over 1.0 to 1.95 V with seeds.
      - Not made (pending ``ratio_transient``).
+
+Whole-circuit cases
+-------------------
+
+``make cases`` on 164ffbb (the system bench with its present settings: KLU pivrel=0.1, Gear, trtol=20, 50 ns, no bypass), every case at tt, ss_cold and ff_hot, run by ``signoff sim`` with twelve simulations sharing six cores of this machine. Every figure is from the schematic with the extracted pump. A case that reached PGOOD changed one or two FSM outputs with no clock edge (``fsm_late_changes``, the solver artefact of the design note "System bench solver settings"), so no locked tap or LOCK time below is trusted; the load-step runs at 200 mV and 1 uA followed the system bench's CI trajectories to LOCK (the same late changes, taps and LOCK times).
+
+.. list-table:: Whole-circuit cases, make cases on 164ffbb
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 150 mV, 2 uA (weak input, S1)
+     - PGOOD at 388.7 us (VOUT 1.22 V); one late change (stage_2 at 750.29 us, 35.7 ns after its clock); LOCK 377.6 us after PGOOD, before two settling windows, so the bench gave no figure; VOUT 1.593 V at the end (896 us)
+     - PGOOD never rose: the oscillator swung PHA only 0.04 to 0.25 V with the pump as load and VOUT stayed at 0.144 V
+     - PGOOD never rose: VOUT settled at 0.773 V
+   * - 150 mV, 0.1 uA (low end, light load)
+     - PGOOD at 68.4 us; one late change (stage_2 at 518.26 us, 8.7 ns); LOCK 457.8 us after PGOOD, before two settling windows, no figure
+     - PGOOD at 162.5 us; one late change (BYP1 at 592.26 us, 11.8 ns); LOCK at 956.25 us on tap 2, VOUT 1.647 V, lowest VOUT while calibrating 1.617 V
+     - PGOOD never rose: VOUT settled at 1.173 V (1.279 V at its highest), below the rising threshold
+   * - 300 mV, 5 uA (top end, heavy load)
+     - PGOOD at 31.1 us; one late change (BYP2 at 500.26 us, 7.1 ns); LOCK at 824.25 us on tap 1, VOUT 1.755 V, lowest while calibrating 1.595 V
+     - PGOOD at 39.4 us; one late change (SMPB at 353.26 us, 10.9 ns); LOCK at 833.25 us on tap 3, VOUT 1.651 V, lowest while calibrating 1.537 V
+     - PGOOD at 29.6 us; one late change (BYP2 at 459.26 us, 8.0 ns); LOCK at 721.25 us on tap 1, VOUT 1.761 V, lowest while calibrating 1.400 V
+   * - 200 mV, 1 uA, then a step to 5 uA 130 us after LOCK (300 us run after it)
+     - LOCK at 1113.25 us on tap 1 (two late changes); after the step VOUT 1.736 V, lowest 1.620 V
+     - LOCK at 845.25 us on tap 2 (two late changes); after the step VOUT 1.616 V, lowest 1.517 V
+     - LOCK at 962.25 us on tap 3 (one late change); after the step VOUT 1.700 V, lowest 1.588 V
+
+PGOOD stayed high from its rise to the end of every run in which it rose (read from each run's saved waveform, including the two tt runs that stopped on an early LOCK), so no case cycled. At 150 mV PGOOD rose only at tt, and at ss_cold with 0.1 uA: at ss_cold with 2 uA the oscillator barely swings with the pump as its load, although the oscillator alone starts at 129.4 mV there (``osc_start``), and at ff_hot VOUT settles below the rising threshold at both loads. The specification asks for PGOOD from its 200 mV, 1 uA point, not at 150 mV, so these are recorded, not rows. The cases stay in signoff/pending (``pgood_cycling``, ``calibration_cases``) until the late FSM changes are cured and the taps can be trusted.
 
 System bench CPU
 ----------------
