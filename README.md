@@ -26,23 +26,23 @@ The limits are the specification's. Rows marked (own) are the project's own.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 86.7 mV | 129.4 mV | 74.7 mV |
-| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.765 V * | 1.656 V * | 1.763 V * |
-| PGOOD time from zero charge (pgood_time) | at most 200 us | 39.7 us * | 51.9 us * | 40.3 us * |
-| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 268.8 uW * | | |
-| Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.68 % (missed) | | |
+| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.765 V | 1.656 V | 1.763 V |
+| PGOOD time from zero charge (pgood_time) | at most 200 us | 39.7 us | 51.9 us | 40.3 us |
+| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 268.8 uW | | |
+| Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.657 % (missed) | | |
 | PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.147 to 1.280 V | 1.112 to 1.261 V | 1.104 to 1.265 V |
 | PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 247 to 316 mV | 183 to 298 mV | 288 to 320 mV |
 | PGOOD edges per crossing under 5 uA ripple (own) | at most 1 | 1 | 1 | 1 |
 | PGOOD rise after a dip against the first rise (own) | within 10 mV | -5.6 mV | -1.3 mV | -2.6 mV |
-| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.921 V | 1.855 V | 1.913 V |
-| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.01 mV | 1.28 mV (missed) | -0.11 mV |
+| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.922 V | 1.855 V | 1.915 V |
+| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.01 mV | 1.30 mV (missed) | 0.16 mV |
 | Clamp loop phase margin (clamp_stability) | at least 45 deg | 91.0 deg | 88.2 deg | 93.7 deg |
 | FSM netlist against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
-| FSM outputs changing with no clock edge in the whole-circuit run (own, fsm_late_changes; CI run of 05376c4) | 0 | 2 (missed) | 2 (missed) | 1 (missed) |
+| FSM outputs changing with no clock edge in the whole-circuit run (own, fsm_late_changes) | 0 | 2 (missed) | 2 (missed) | 1 (missed) |
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Figures marked * come from the CI run of commit d305dd0 (`bash .ci/run` on a fresh clone with an empty HOME, on this 8-core machine: 34 minutes, 129 CPU-minutes of user time; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in signoff/pending), with the solver settings of the design note "System bench solver settings"; they replace the CI run of b0315d6, whose system figures carried the error of ngspice's bypass. The CI run of commit 05376c4 (fresh clone, empty HOME, pinned to 2 cores of this machine with other simulations on the other six: 71 minutes, 138 CPU-minutes; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart) gave the same system figures, and its count of FSM outputs changing with no clock edge is the fsm_late_changes row. Those changes are a solver artefact (design note "System bench solver settings": a flip-flop's master latch changed while its clock held it closed), and they moved the calibration in these runs (at tt the 7-stage trial began 154 us into the 9-stage window), so the locked taps and LOCK times of the system bench are not trusted yet. The other figures are from the CI run of b0315d6 and moved by less than 0.5 mV in the run of d305dd0 where compared (clamp 1.9214 to 1.9218 V at tt, clamp_settled 1.28 to 1.3 mV at ss_cold). Unmarked figures come from the CI run of commit b0315d6 (`bash .ci/run` on a fresh clone with an empty HOME, `signoff run` of both configurations). The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench and CI did not run it), and every other block is the schematic. At tt the calibration rejected its first trial and kept 13 stages (TAP = 3), LOCK rose 832 us after the step, and VOUT 100 us after the read window was 42 mV lower than the read, more than the 10 mV of finding R2. The system bench took 64 CPU-minutes at tt, and at ss_cold and ff_hot it was stopped by its 90-minute limit after about 85 CPU-minutes, so vout_1u and pgood_time have no figure there and that `signoff run` ended SIGNOFF FAIL. The bench's minutes are now 240, and the whole run has not been repeated with them. Its CPU is above the plan's budget of 30 minutes a corner (see the design review). The drawn pump's layout, budgets and checks are described in the document Pump layout.
+Every figure comes from the CI run of commit 164ffbb (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine while twelve other simulations shared the other six: 1 h 44 min, 202 CPU-minutes of user time, both inflated by the load beside it; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in signoff/pending). Its system runs took the same Newton iterations as the CI run of 05376c4 (71 minutes, 138 CPU-minutes with six simulations beside it) and gave the same figures. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench), and every other block is the schematic. FSM outputs change state with no clock edge in the whole-circuit runs (the fsm_late_changes row), a solver artefact (design note "System bench solver settings": a flip-flop's master latch changed while its clock held it closed) that moved the calibration in these runs, so the locked taps and LOCK times of the system bench are not trusted yet. The system bench's CPU is above the plan's budget of 30 minutes a corner at tt (see the design review). The whole-circuit cases of `make cases` are in the design review's section Whole-circuit cases. The drawn pump's layout, budgets and checks are described in the document Pump layout.
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
