@@ -85,7 +85,7 @@ If the step were accepted because the cells' inner charges lie under chgtol, put
 | ff_hot, 300 mV, 5 uA | 1 (BYP2 at 459.26 us), 451,918 | 3 (BYP2 at 781.26 us; the reset synchroniser at 299.26 us), 943,388 |
 | ff_hot, 300 mV, 5 uA, plain clock edges (1 ns ramps, no 0.5 ns points) | | 7 (BYP2 at 305.26 us, 9.5 ns after the edge; the reset synchroniser at 595.75 us, on a falling edge; four changes at 67.25 and 72.25 us just before their clock crossed half of VOUT), 534,306 |
 
-The probes cost 34 to 109 % more iterations and did not end the changes. In the ss_cold event at 373.26 us the solver's steps grew to 2.2 ns after the edge's points, and in the step from 10.59 to 12.55 ns after the edge, with VOUT falling by 2.4 mV and the state clock steady at 1.64 V, BYP0 went from 1.644 to 0.099 V with its slave's probe in place, so the step was accepted with a whole swing of a probed node. A likely reason, not checked in the solver's code: ngspice judges a charge's truncation error against reltol times the larger of the charge and the capacitor's own current in the step, so a swing in one step brings its own large tolerance, and trtol 20 multiplies it. The bench was left without probes.
+The probes cost 34 to 109 % more iterations and did not end the changes. In the ss_cold event at 373.26 us the solver's steps grew to 2.2 ns after the edge's points, and in the step from 10.59 to 12.55 ns after the edge, with VOUT falling by 2.4 mV and the state clock steady at 1.64 V, BYP0 went from 1.644 to 0.099 V with its slave's probe in place, so the step was accepted with a whole swing of a probed node. A likely reason, not checked in the solver's code: ngspice judges a charge's truncation error against the larger of abstol plus reltol times the capacitor's current in the step and reltol times its charge over the step length, so a swing in one step brings its own large tolerance, and trtol 20 multiplies it. The bench was left without probes.
 
 ### What the bench does now
 The system bench saves every flip-flop output of the FSM with its clock and reset and prints `fsm_late_changes`, the number of output changes more than 5 ns after their clock's rising edge with reset released, and `fsm_slowest_change_ns`, the slowest on-time change. The project's row fsm_late_changes holds it at 0. Until the row is met, the system bench's locked tap and LOCK time are not trusted.
