@@ -186,7 +186,7 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
 Whole-circuit cases
 -------------------
 
-``make cases`` on 164ffbb (the system bench with its present settings: KLU pivrel=0.1, Gear, trtol=20, 50 ns, no bypass), every case at tt, ss_cold and ff_hot, run by ``signoff sim`` with twelve simulations sharing six cores of this machine. Every figure is from the schematic with the extracted pump. A case that reached PGOOD changed one or two FSM outputs with no clock edge (``fsm_late_changes``, the solver artefact of the design note "System bench solver settings"), so no locked tap or LOCK time below is trusted; the load-step runs at 200 mV and 1 uA followed the system bench's CI trajectories to LOCK (the same late changes, taps and LOCK times).
+``make cases`` on 164ffbb (the system bench with its present settings: KLU pivrel=0.1, Gear, trtol=20, 50 ns, no bypass), every case at tt, ss_cold and ff_hot, run by ``signoff sim`` with twelve simulations sharing six cores of this machine. Every figure is from the schematic with the extracted pump. A case that reached PGOOD changed one or two FSM outputs with no clock edge (``fsm_late_changes``, the solver artefact of the design note "System bench solver settings"), so no locked tap or LOCK time below is trusted; the load-step runs at 200 mV and 1 uA followed the system bench's CI trajectories to LOCK (the same numbers of late changes, taps and LOCK times as the CI run of 164ffbb).
 
 .. list-table:: Whole-circuit cases, make cases on 164ffbb
    :header-rows: 1

@@ -42,7 +42,7 @@ The limits are the specification's. Rows marked (own) are the project's own.
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Every figure comes from the CI run of commit 164ffbb (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine while twelve other simulations shared the other six: 1 h 44 min, 202 CPU-minutes of user time, both inflated by the load beside it; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in signoff/pending). Its system runs took the same Newton iterations as the CI run of 05376c4 (71 minutes, 138 CPU-minutes with six simulations beside it) and gave the same figures. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench), and every other block is the schematic. FSM outputs change state with no clock edge in the whole-circuit runs (the fsm_late_changes row), a solver artefact (design note "System bench solver settings": a flip-flop's master latch changed while its clock held it closed) that moved the calibration in these runs, so the locked taps and LOCK times of the system bench are not trusted yet. The system bench's CPU is above the plan's budget of 30 minutes a corner at tt and ff_hot in the CI run of 05376c4, and at every corner in the loaded run of 164ffbb (see the design review). The whole-circuit cases of `make cases` are in the design review's section Whole-circuit cases. The drawn pump's layout, budgets and checks are described in the document Pump layout.
+Every figure comes from the CI run of commit 164ffbb (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine while twelve other simulations shared the other six: 1 h 44 min, 202 CPU-minutes of user time, both inflated by the load beside it; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in signoff/pending). Its system runs gave the same figures as the CI run of 05376c4 (71 minutes, 138 CPU-minutes with six simulations beside it), and the same Newton iterations as this session's signoff sim runs of the same decks. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench), and every other block is the schematic. FSM outputs change state with no clock edge in the whole-circuit runs (the fsm_late_changes row), a solver artefact (design note "System bench solver settings": a flip-flop's master latch changed while its clock held it closed) that moved the calibration in these runs, so the locked taps and LOCK times of the system bench are not trusted yet. The system bench's CPU is above the plan's budget of 30 minutes a corner at tt and ff_hot in the CI run of 05376c4, and at every corner in the loaded run of 164ffbb (see the design review). The whole-circuit cases of `make cases` are in the design review's section Whole-circuit cases. The drawn pump's layout, budgets and checks are described in the document Pump layout.
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 
