@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all fsm layout layout-plot sizing test signoff system benches cases clean
+.PHONY: all fsm layout layout-plot sizing test signoff system benches cases step-reference \
+	system-transistors clean
 
 all: fsm layout
 
@@ -38,12 +39,25 @@ benches: fsm
 clean:
 	rm -rf build
 
-# whole-circuit cases outside CI: weak input near the PGOOD threshold, the ends of the
-# input range with light and heavy loads, and a load step after lock, at every corner
+# whole-circuit cases outside CI, co-simulated: weak input near the PGOOD threshold, and
+# the ends of the input range with light and heavy loads, at every corner, without the load step
 CASE_CORNERS := tt,ss_cold,ff_hot
 
 cases: fsm layout
-	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.15 --at iload=2e-6 --out build/cases/weak
-	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.15 --at iload=1e-7 --out build/cases/low_light
-	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.3 --at iload=5e-6 --out build/cases/high_heavy
-	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at istep=4e-6 --out build/cases/load_step
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.15 --at iload=2e-6 --at istep=0 --out build/cases/weak
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.15 --at iload=1e-7 --at istep=0 --out build/cases/low_light
+	signoff sim signoff/rigstart.toml system --corner $(CASE_CORNERS) --at vdd=0.3 --at iload=5e-6 --at istep=0 --out build/cases/high_heavy
+
+# step-limit reference of the whole-circuit benches: 60 us from zero charge at 150 mV and
+# 0.1 uA, where the pump and not the clamp sets VOUT, with the bench's settings and with a
+# 2 ns limit; compare vout_end_v (within 5 mV) and pha_amplitude_v (within 2 %)
+REFERENCE := --corner ss_cold,ff_hot --at vdd=0.15 --at iload=1e-7 --at istep=0 --at tstop=6e-5
+
+step-reference: fsm layout
+	signoff sim signoff/rigstart.toml system $(REFERENCE) --out build/step_reference/bench
+	signoff sim signoff/rigstart.toml system $(REFERENCE) --at tmax=2e-9 --out build/step_reference/fine
+
+# the whole circuit with the FSM's netlist on transistors at tt, outside CI, for its late
+# flip-flop changes
+system-transistors: fsm layout
+	signoff sim signoff/rigstart.toml system_fsm_transistors --corner tt --out build/system_fsm_transistors

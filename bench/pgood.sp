@@ -51,6 +51,7 @@ if tfirst > t03
   if tfall > tfirst
     let hyst = 1000*(vrise - vfall)
     echo "hyst_mv = $&hyst"
+    echo "vfall_v = $&vfall"
   end
 end
 .endc

@@ -1,6 +1,7 @@
 """Waveform measurements shared by the benches' scripts."""
 from measure.wrdata import read_wrdata
 from measure.periodic import amplitude_frequency, cycle_average, oscillation_start
+from measure.boundary import read_vcd, tap_pair_faults, unknown_after
 from measure.response import phase_margin, settling_time, thresholds, unity_gain_frequency
 
 __all__ = [
@@ -12,4 +13,7 @@ __all__ = [
     "phase_margin",
     "settling_time",
     "unity_gain_frequency",
+    "read_vcd",
+    "tap_pair_faults",
+    "unknown_after",
 ]

@@ -3,7 +3,9 @@
 
 Yosys runs rtl/cal_fsm.tcl. The gate netlist (JSON) becomes
 build/cal_fsm/cal_fsm.spice, a self-contained file with the kit cells'
-subcircuits copied from the kit's SPICE library.
+subcircuits copied from the kit's SPICE library: cal_fsm holds the port
+buffers and the core, cal_fsm_core, which the whole-circuit benches run in
+Icarus from build/cal_fsm/cal_fsm_core.v.
 """
 import argparse
 import json
@@ -25,6 +27,7 @@ JUNCTION_EXTENSION_UM = 0.29
 
 
 def synthesise(out, settle_clocks):
+    """Run Yosys. Returns the core module and the module with its port buffers."""
     env = dict(os.environ, FSM_OUT=str(out), PDK_ROOT=str(KIT.parent))
     if settle_clocks is not None:
         env["FSM_SETTLE_CLOCKS"] = str(settle_clocks)
@@ -33,7 +36,9 @@ def synthesise(out, settle_clocks):
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise SystemExit("yosys failed, see " + str(out / "yosys.log"))
-    return json.loads((out / "cal_fsm.json").read_text())["modules"]["cal_fsm"]
+    core = json.loads((out / "cal_fsm_core.json").read_text())["modules"]["cal_fsm_core"]
+    full = json.loads((out / "cal_fsm.json").read_text())["modules"]["cal_fsm"]
+    return core, full
 
 
 def kit_subcircuits():
@@ -91,17 +96,9 @@ def node_names(module):
     return names
 
 
-def write_spice(module, out, settle_clocks):
-    cells = kit_subcircuits()
-    names = node_names(module)
-    if sorted(set(names[bit] for port in module["ports"].values() for bit in port["bits"])) \
-            != sorted(set(PORTS) - {"VOUT", "VSS"}):
-        raise SystemExit("synthesised ports do not match the subcircuit's ports")
-
-    instances = []
-    used = {}
-    driven = set()
-    spare = 0
+def cell_lines(module, cells, instance_name, names, driven, spare):
+    """SPICE instance lines of a module's kit cells, with the nets that they drive."""
+    lines, used = [], {}
     for index, (label, cell) in enumerate(sorted(module["cells"].items()), start=1):
         kind = cell["type"]
         if kind not in cells:
@@ -115,8 +112,8 @@ def write_spice(module, out, settle_clocks):
                 continue
             bits = cell["connections"].get(pin, [])
             if not bits:
-                spare += 1
-                nodes.append(f"open{spare}")
+                spare.append(pin)
+                nodes.append(f"open{len(spare)}")
                 continue
             bit = bits[0]
             if isinstance(bit, str):
@@ -124,23 +121,86 @@ def write_spice(module, out, settle_clocks):
             nodes.append(names[bit])
             if cell["port_directions"].get(pin) == "output":
                 driven.add(names[bit])
-        short = kind.replace("sky130_fd_sc_hd__", "")
-        instances.append(f"x{short}_{index} " + " ".join(nodes) + f" {kind}")
+        lines.append(f"{instance_name(label, kind, index)} " + " ".join(nodes) + f" {kind}")
+    return lines, used
+
+
+def wire_loads(driven, prefix):
+    lines = ["* wire load estimate"]
+    for index, node in enumerate(sorted(driven), start=1):
+        lines.append(f"c{prefix}{index} {node} VSS {WIRE_LOAD_FF:g}f")
+    return lines
+
+
+def port_buffers(full, core):
+    """The port buffers that Yosys' iopadmap added, and names for the core's side of each.
+
+    Returns the module of the buffers alone, a map of bit to net name and a map
+    of buffer to port. The core's side of a port is named PORT_core.
+    """
+    port_bits = {}
+    for port, info in full["ports"].items():
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            port_bits[bit] = port if len(bits) == 1 else f"{port}{index}"
+    buffers = {label: cell for label, cell in full["cells"].items() if label not in core["cells"]}
+    names = dict(port_bits)
+    ports = {}
+    for label, cell in buffers.items():
+        if not label.startswith("$iopadmap$"):
+            raise SystemExit(f"cell {label} of the buffered netlist is not in the core")
+        outer, inner = (cell["connections"]["A"][0], cell["connections"]["X"][0]) \
+            if cell["port_directions"]["A"] == "input" and cell["connections"]["A"][0] in port_bits \
+            else (cell["connections"]["X"][0], cell["connections"]["A"][0])
+        if outer not in port_bits:
+            raise SystemExit(f"port buffer {label} reaches no port")
+        names[inner] = f"{port_bits[outer]}_core"
+        ports[label] = port_bits[outer]
+    if sorted(port_bits.values()) != sorted(n for n in names.values() if not n.endswith("_core")) \
+            or len(buffers) != len(port_bits):
+        raise SystemExit("not every port has exactly one buffer")
+    return {"cells": buffers}, names, ports
+
+
+def write_spice(core, full, out, settle_clocks):
+    cells = kit_subcircuits()
+    names = node_names(core)
+    if sorted(set(names[bit] for port in core["ports"].values() for bit in port["bits"])) \
+            != sorted(set(PORTS) - {"VOUT", "VSS"}):
+        raise SystemExit("synthesised ports do not match the subcircuit's ports")
+
+    spare = []
+    core_driven = set()
+    core_lines, used = cell_lines(core, cells, lambda label, kind, index:
+                                  f"x{kind.replace('sky130_fd_sc_hd__', '')}_{index}",
+                                  names, core_driven, spare)
+    buffers, buffer_names, buffer_ports = port_buffers(full, core)
+    buffer_driven = set()
+    buffer_lines, buffer_used = cell_lines(buffers, cells, lambda label, kind, index:
+                                           f"xport_{buffer_ports[label]}",
+                                           buffer_names, buffer_driven, spare)
+    for kind, count in buffer_used.items():
+        used[kind] = used.get(kind, 0) + count
 
     generator = Path(__file__).resolve().relative_to(ROOT)
     option = "" if settle_clocks is None else f" with SETTLE_CLOCKS = {settle_clocks}"
     flops = sum(count for kind, count in used.items() if "__df" in kind)
+    core_ports = [port if port in ("VOUT", "VSS") else f"{port}_core" for port in PORTS]
     lines = [
         f"* cal_fsm, generated by {generator} from rtl/cal_fsm.sv{option} through Yosys. Do not edit.",
         f"* {sum(used.values())} cells, {flops} flip-flops. The kit cells below are copied from the",
         "* kit's SPICE library with junction areas added, since the kit gives none.",
         ".subckt cal_fsm " + " ".join(PORTS),
+        *buffer_lines,
+        "xcore " + " ".join(core_ports) + " cal_fsm_core",
+        *wire_loads(buffer_driven, "wport"),
+        ".ends cal_fsm",
+        "",
+        ".subckt cal_fsm_core " + " ".join(PORTS),
+        *core_lines,
+        *wire_loads(core_driven, "w"),
+        ".ends cal_fsm_core",
     ]
-    lines += instances
-    lines.append("* wire load estimate")
-    for index, node in enumerate(sorted(driven), start=1):
-        lines.append(f"cw{index} {node} VSS {WIRE_LOAD_FF:g}f")
-    lines.append(".ends cal_fsm")
     for kind in sorted(used):
         lines.append("")
         lines += [with_junctions(line) for line in cells[kind][1]]
@@ -155,8 +215,8 @@ def main():
                         help="override SETTLE_CLOCKS, for short transistor-level checks")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    module = synthesise(args.out.resolve(), args.settle_clocks)
-    used = write_spice(module, args.out, args.settle_clocks)
+    core, full = synthesise(args.out.resolve(), args.settle_clocks)
+    used = write_spice(core, full, args.out, args.settle_clocks)
     flops = sum(count for kind, count in used.items() if "__df" in kind)
     print(f"cells = {sum(used.values())}")
     print(f"flip_flops = {flops}")

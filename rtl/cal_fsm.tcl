@@ -25,6 +25,18 @@ insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 check -assert
 
+# the core alone, which the whole-circuit benches run in Icarus
+yosys rename cal_fsm cal_fsm_core
+write_verilog -noattr -noexpr -nohex -nodec $out/cal_fsm_core.v
+write_json $out/cal_fsm_core.json
+yosys rename cal_fsm_core cal_fsm
+
+# port buffers, as the flow places them; the outputs drive the pump's and the
+# sampler's switch gates
+iopadmap -bits -inpad sky130_fd_sc_hd__buf_1 X:A -outpad sky130_fd_sc_hd__buf_2 A:X
+opt_clean
+check -assert
+
 tee -q -o $out/cal_fsm.stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $out/cal_fsm.v
 write_json $out/cal_fsm.json
