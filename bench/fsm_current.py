@@ -76,7 +76,7 @@ def measure(workdir, header, netlist):
     for level in LEVELS:
         copies += copy_lines(netlist, level)
         probes.append(f"i(vcore_{label(level)})")
-    deck = DECK.format(header=header, netlist=netlist, clock=cosim.clock_reference(),
+    deck = DECK.format(header=header, netlist=netlist, clock=cosim.clock_reference(resolved=True),
                        copies="\n".join(copies), probes=" ".join(probes),
                        stop=WINDOWS["calibrating"][1])
     path = workdir / "fsm_current.sp"

@@ -9,7 +9,7 @@ flip-flop outputs that change with no clock edge.
 
 After LOCK the run waits four slowest pump time constants, reads VOUT and the
 input power over whole oscillator cycles, then steps the load up by
-SIGNOFF_ISTEP (4 uA unless set, 0 for none), waits again and reads VOUT. No
+SIGNOFF_ISTEP (4 uA unless set, 0 for none), waits two and reads VOUT. No
 figure of the locked state is printed unless LOCK rises and PGOOD stays high
 from its rise to the end of the run.
 """
@@ -32,6 +32,9 @@ import fsm_current  # noqa: E402
 # tap_step's slowest pump time constant is 53.9 us (ss_cold, extracted pump)
 SLOWEST_TIME_CONSTANT = 60e-6
 SETTLE_AFTER_LOCK = 4 * SLOWEST_TIME_CONSTANT
+# the clamp conducts at 200 mV and 1 uA and takes up most of the step, so VOUT settles
+# faster than the pump alone; the drift over the last time constant is printed
+SETTLE_AFTER_STEP = 2 * SLOWEST_TIME_CONSTANT
 READ_WINDOW = 20e-6
 DEFAULT_STEP = 4e-6
 LONGEST_RUN = 2.0e-3
@@ -65,8 +68,9 @@ NAMES = ["vout", "vin", "pha", "pgood", "lock", "tap0", "tap1", "byp0", "byp1", 
 # Solver (design note "System bench solver settings"). klu: a quarter of the run time of the
 # default solver; pivrel=0.1 keeps its refactored matrix accurate above 1.3 V. No bypass:
 # bypassed devices lifted VOUT by 50 to 100 mV. Step limit and method from the 60 us fine-step
-# reference at 150 mV and 0.1 uA, where the pump and not the clamp sets VOUT (review, D23).
-SOLVER = {"method": "gear", "trtol": 20, "step_limit": 50e-9}
+# reference at 150 mV and 0.1 uA, where the pump and not the clamp sets VOUT: Gear at 50 ns
+# read VOUT 49 mV low at ss_cold, the trapezoidal rule at 10 ns within 2 mV (review, D23).
+SOLVER = {"method": "trap", "trtol": 20, "step_limit": 10e-9}
 
 NOISE_DECK = """system kick sizing at {vdd} V
 .include {header}
@@ -123,14 +127,14 @@ LOCKED_RUN = """stop when v(LOCK) > 0.75
 tran {step_limit} {longest}
 let tlock = time[length(time) - 1]
 let tend = tlock + {after}
-echo "t_stop_lock_us = $&tlock"
+echo "t_lock_stop_s = $&tlock"
 delete all
 stop when time > $&tend
 resume"""
 
 STEP_CONTROL = """let tstep = time[length(time) - 1]
 let tend = tstep + {after}
-echo "t_step_us = $&tstep"
+echo "t_step_s = $&tstep"
 alter vstepon dc=1
 delete all
 stop when time > $&tend
@@ -355,7 +359,17 @@ def window_ends(t, wave, t_pgood):
     return sorted(ends)
 
 
-def report(workdir, load, step, probes, digital, flops):
+def marks(log):
+    """Times (s) at which the control block stopped on LOCK and stepped the load."""
+    found = {}
+    for name in ("t_lock_stop_s", "t_step_s"):
+        values = re.findall(rf"^{name} = ([0-9.eE+-]+)$", log, re.M)
+        if values:
+            found[name] = float(values[-1])
+    return found
+
+
+def report(workdir, load, step, probes, digital, flops, stops):
     blocks = [probe for probe in probes if probe != f"vprobe_{PUMP}"]
     wave = read_wrdata(workdir / "system.txt", NAMES + probes)
     t, vout = wave["x"], wave["vout"]
@@ -417,7 +431,11 @@ def report(workdir, load, step, probes, digital, flops):
         print(f"LOCK rose {(t_lock - t_pgood) * 1e6:.1f} us after PGOOD, sooner than "
               f"{shortest * 1e6:.0f} us of settling windows", file=sys.stderr)
         return 1
-    t_read = t_lock + SETTLE_AFTER_LOCK
+    # the read windows count from the control block's stop on LOCK, which the load step follows
+    if "t_lock_stop_s" not in stops or stops["t_lock_stop_s"] > t_lock + 10e-9:
+        print("the control block did not stop on LOCK", file=sys.stderr)
+        return 1
+    t_read = stops["t_lock_stop_s"] + SETTLE_AFTER_LOCK
     if t_read + READ_WINDOW > t[-1]:
         print("the run ends inside the read window", file=sys.stderr)
         return 1
@@ -458,13 +476,19 @@ def report(workdir, load, step, probes, digital, flops):
     print(f"cal_share_pct = {100 * vout_read / best:.2f}")
 
     if step:
-        t_step = t_read + READ_WINDOW
-        t_after = t_step + SETTLE_AFTER_LOCK
+        if "t_step_s" not in stops:
+            print("the control block did not step the load", file=sys.stderr)
+            return 1
+        t_step = stops["t_step_s"]
+        t_after = t_step + SETTLE_AFTER_STEP
         if t_after + READ_WINDOW > t[-1] * (1 + 1e-9):
             print("the run ends before the load step has settled", file=sys.stderr)
             return 1
         stepped = cycle_average(t, vout, wave["pha"], t_after, t_after + READ_WINDOW)
+        earlier = cycle_average(t, vout, wave["pha"], t_after - SLOWEST_TIME_CONSTANT,
+                                t_after - SLOWEST_TIME_CONSTANT + READ_WINDOW)
         print(f"vout_after_step_v = {stepped:.4f}")
+        print(f"vout_after_step_drift_mv = {(stepped - earlier) * 1e3:.2f}")
         print(f"vout_after_step_lowest_v = {vout[t > t_step].min():.4f}")
     return 0
 
@@ -501,11 +525,14 @@ def main():
     load = float(os.environ.get("SIGNOFF_ILOAD") or 1e-6)
     step = float(os.environ.get("SIGNOFF_ISTEP") or DEFAULT_STEP)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    # step-limit reference: a fixed run length with the given limit and method (1 for Gear)
+    # step-limit reference: a fixed run length with the given limit, truncation tolerance
+    # and method (1 for Gear)
     stop = float(os.environ.get("SIGNOFF_TSTOP") or 0)
     solver = dict(SOLVER)
     if os.environ.get("SIGNOFF_TMAX"):
         solver["step_limit"] = float(os.environ["SIGNOFF_TMAX"])
+    if os.environ.get("SIGNOFF_TRTOL"):
+        solver["trtol"] = float(os.environ["SIGNOFF_TRTOL"])
     if os.environ.get("SIGNOFF_GEAR"):
         solver["method"] = "gear" if float(os.environ["SIGNOFF_GEAR"]) else "trap"
 
@@ -533,10 +560,11 @@ def main():
         run = LOCKED_RUN.format(step_limit=solver["step_limit"], longest=LONGEST_RUN,
                                 after=SETTLE_AFTER_LOCK + READ_WINDOW)
         if step:
-            run += "\n" + STEP_CONTROL.format(after=SETTLE_AFTER_LOCK + READ_WINDOW)
+            run += "\n" + STEP_CONTROL.format(after=SETTLE_AFTER_STEP + READ_WINDOW)
     deck = RUN_DECK.format(vdd=vdd, iload=load, istep=step, root=ROOT, header=header, netlist=netlist,
                            coils=(ROOT / "bench/coils.inc").read_text(),
-                           kick=kick_sources(sigma, seed), clock=cosim.clock_reference(),
+                           kick=kick_sources(sigma, seed),
+                           clock=cosim.clock_reference(resolved=args.fsm_transistors),
                            top_level="\n".join(top_level), waves=waves, extra_waves=extra_waves,
                            extra_write=extra_write, run=run, method=solver["method"],
                            trtol=solver["trtol"])
@@ -548,7 +576,7 @@ def main():
         print(f"run_cpu_s = {seconds:.1f}")
     if stop:
         return fixed_report(workdir, probes, stop)
-    return report(workdir, load, step, probes, digital, flops)
+    return report(workdir, load, step, probes, digital, flops, marks(log))
 
 
 if __name__ == "__main__":
