@@ -36,6 +36,9 @@ SETTLE_AFTER_LOCK = 4 * SLOWEST_TIME_CONSTANT
 # faster than the pump alone; the drift over the last time constant is printed
 SETTLE_AFTER_STEP = 2 * SLOWEST_TIME_CONSTANT
 READ_WINDOW = 20e-6
+# the control block prints its stop times to a few digits, so each part of the run goes on
+# a little past its last read window
+RUN_MARGIN = 1e-6
 DEFAULT_STEP = 4e-6
 LONGEST_RUN = 2.0e-3
 # each window end is read over the last 4 us before its sample, about eight oscillator cycles
@@ -436,7 +439,7 @@ def report(workdir, load, step, probes, digital, flops, stops):
         print("the control block did not stop on LOCK", file=sys.stderr)
         return 1
     t_read = stops["t_lock_stop_s"] + SETTLE_AFTER_LOCK
-    if t_read + READ_WINDOW > t[-1]:
+    if t_read + READ_WINDOW > t[-1] + 10e-9:
         print("the run ends inside the read window", file=sys.stderr)
         return 1
     print(f"vout_calibrating_lowest_v = {vout[(t >= t_pgood) & (t <= t_lock)].min():.4f}")
@@ -481,7 +484,7 @@ def report(workdir, load, step, probes, digital, flops, stops):
             return 1
         t_step = stops["t_step_s"]
         t_after = t_step + SETTLE_AFTER_STEP
-        if t_after + READ_WINDOW > t[-1] * (1 + 1e-9):
+        if t_after + READ_WINDOW > t[-1] + 10e-9:
             print("the run ends before the load step has settled", file=sys.stderr)
             return 1
         stepped = cycle_average(t, vout, wave["pha"], t_after, t_after + READ_WINDOW)
@@ -558,9 +561,9 @@ def main():
         run = FIXED_RUN.format(step_limit=solver["step_limit"], stop=stop)
     else:
         run = LOCKED_RUN.format(step_limit=solver["step_limit"], longest=LONGEST_RUN,
-                                after=SETTLE_AFTER_LOCK + READ_WINDOW)
+                                after=SETTLE_AFTER_LOCK + READ_WINDOW + RUN_MARGIN)
         if step:
-            run += "\n" + STEP_CONTROL.format(after=SETTLE_AFTER_STEP + READ_WINDOW)
+            run += "\n" + STEP_CONTROL.format(after=SETTLE_AFTER_STEP + READ_WINDOW + RUN_MARGIN)
     deck = RUN_DECK.format(vdd=vdd, iload=load, istep=step, root=ROOT, header=header, netlist=netlist,
                            coils=(ROOT / "bench/coils.inc").read_text(),
                            kick=kick_sources(sigma, seed),
