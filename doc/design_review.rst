@@ -183,86 +183,156 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
      - A transient measurement of both ratios over 1.0 to 1.95 V with seeds.
      - Not made (pending ``ratio_transient``).
 
+Whole-circuit simulation
+------------------------
+
+The landing of the corners and the drawn pump was reviewed again, together with a trial of the FSM's gate netlist in Icarus inside ngspice (D15 to D23). Runs are ``signoff sim`` of ``signoff/rigstart.toml`` on the commits named. The pump is the extracted netlist and every other analog block the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D15
+     - With the FSM's 996 kit transistors in the whole-circuit deck, flip-flops changed state 7 to 36 ns after a clock edge with no edge to cause them (a solver artefact), and each system run cost 37 to 45 CPU-minutes.
+     - blocker
+     - The gate netlist now carries port buffers (sky130_fd_sc_hd__buf_1 on the inputs, buf_2 on the outputs, Yosys' iopadmap). The whole-circuit benches keep the buffers on transistors from VOUT and run the core (cal_fsm_core) in Icarus through d_cosim with the kit's functional models (bench/cosim.py). The netlist on transistors stays judged by ``fsm_supply``, and ``make system-transistors`` runs the whole circuit with it at tt outside CI.
+     - ``system`` at every corner gives its locked tap and LOCK time (section Whole-circuit cases). ``make system-transistors`` at tt on 8f55b06 (trapezoidal rule, 10 ns, read again with the report of 8aa4ee7): no flip-flop output changed with no clock edge (``fsm_late_changes`` 0, slowest change 0.62 ns after its clock); the early check abandoned the 11-stage trial, so LOCK came at 602.25 us on tap 3 with VOUT 1.7567 V, where the co-simulated run tried 11 stages for a whole window and locked tap 2 at 1112.2 us with 1.7709 V. At tt the clamp holds every tap within about 1 %, so both calibrations are near ties. The run took 2991 CPU-seconds (583,058 Newton iterations, 3.4 a time point), where the co-simulated run at tt spent 883 s of analysis on a longer run (1,149,107 iterations, 4.4 a point).
+   * - D16
+     - An adc_bridge with an unknown band passed every clock edge as unknown.
+     - blocker
+     - Input bridges at 0.5 V with in_low = in_high, 10 ps delay. The dac_bridge drives 0 or 2.0 V with 0.5 ns edges and 1.0 V for an unknown.
+     - The system bench writes the co-simulated outputs as VCD (eprvcd), prints ``fsm_unknown_outputs`` from PGOOD's arrival at the core on, and gives no figure unless it is 0. It is 0 in every run below. ``tests/test_boundary.py`` reads a VCD with known unknowns, before and after the release.
+   * - D17
+     - VOUT read right after LOCK still recovers from the calibrating current.
+     - major
+     - VOUT and the input power are read over whole cycles in a 20 us window that opens four slowest pump time constants (4 x 60 us, tap_step's slowest being 53.9 us at ss_cold) after LOCK. The drift against the window one time constant earlier is printed.
+     - ``vout_drift_mv``: 0.78 / -2.06 / 0.01 mV at tt / ss_cold / ff_hot (section Whole-circuit cases). ss_cold still moves with the clamp's slow divider (pending ``rigstart:spec:clamp_settled``).
+   * - D18
+     - A wrapper that drives BYP0 from the vector's most significant bit would hold the wrong pair with all four system figures unchanged.
+     - major
+     - The system bench reads TAP[1:0] and BYP0 to BYP2 on the transistor side and prints ``tap_pair_faults``, the stretches in which the held pair is not the one that TAP decodes to (edges of 50 ns allowed), with no figure unless it is 0.
+     - 0 in every run below. ``tests/test_boundary.py`` swaps the pairs of a known waveform and must see two faults; ``tests/test_cosim.py`` checks the wrapper's bit order against a stand-in core in Icarus.
+   * - D19
+     - At PGOOD's rise the FSM's clock gate opens and its current steps up; through the pump's output resistance that can take VOUT below the falling threshold before sample A.
+     - major
+     - The hysteresis budget below covers the current step, a trial's abort step and the ripple left after the detector's filter, against the least hysteresis over 20 seeds.
+     - Section PGOOD hysteresis budget.
+   * - D20
+     - No row held PGOOD's falling threshold above the 0.9 V floor of the VOUT blocks.
+     - minor
+     - The pgood bench prints ``vfall_v``, with the row of the project's own ``pgood_fall`` (at least 0.90 V over 20 seeds at every corner).
+     - @@D20@@
+   * - D21
+     - Four whole-circuit runs a corner do not fit the CPU table.
+     - major
+     - One system run a corner locks, reads once settled, steps the load from 1 to 5 uA, waits two time constants (the clamp takes most of the step) and reads again. The weak and strong ends of the input range run in CI only where they bind (three runs), and every case at every corner is ``make cases``.
+     - Section CPU.
+   * - D22
+     - VOUT's ripple is larger than the plan's budget because the clamp's current passes the output diode too.
+     - minor
+     - The system bench prints ``vout_ripple_mv``, the peak-to-peak ripple in its read window.
+     - 106.5 / 88.3 / 90.2 mV at tt / ss_cold / ff_hot at 200 mV and 1 uA, inside the 210 mV of ``pgood_ripple`` and the 125 mV of ``monitor``. At 300 mV and 5 uA the cases read 225 to 230 mV: @@D22@@
+   * - D23
+     - Gear at a 50 ns step damped the oscillator, so VOUT read low where the pump and not the clamp sets it.
+     - blocker
+     - The whole-circuit benches use the trapezoidal rule with a 10 ns step limit (trtol 20), from the reference below.
+     - ``make step-reference`` (60 us from zero charge at 150 mV and 0.1 uA), section Step limit.
+
+Step limit
+----------
+
+60 us from zero charge at 150 mV and 0.1 uA with the co-simulated FSM, hand runs of ``signoff sim ... system --at tstop=6e-5`` with the step limit, method and truncation tolerance given by ``--at tmax``, ``gear`` and ``trtol``, on 9ca2a25. VOUT is cycle-averaged over 50 to 60 us. Up to twelve other simulations shared the machine, so CPU-seconds are rough.
+
+.. list-table:: Step limit against a 2 ns reference
+   :header-rows: 1
+
+   * - Method, step limit
+     - ss_cold VOUT
+     - ss_cold PHA amplitude
+     - ff_hot VOUT
+     - ff_hot PHA amplitude
+   * - trapezoidal, 2 ns (reference)
+     - 1.1502 V
+     - 0.1610 V
+     - 1.4243 V
+     - 0.2257 V
+   * - trapezoidal, 1 ns
+     - 1.1500 V
+     - 0.1610 V
+     - not run
+     - not run
+   * - Gear, 50 ns (the bench before)
+     - 1.1012 V (-49.0 mV)
+     - 0.1557 V (-3.3 %)
+     - 1.4212 V (-3.1 mV)
+     - 0.2246 V (-0.5 %)
+   * - Gear, 10 ns
+     - 1.1250 V (-25.2 mV)
+     - 0.1578 V (-2.0 %)
+     - 1.4239 V (-0.4 mV)
+     - 0.2249 V (-0.4 %)
+   * - trapezoidal, 20 ns
+     - 1.1372 V (-13.0 mV)
+     - 0.1591 V (-1.2 %)
+     - 1.4317 V (+7.4 mV)
+     - 0.2250 V (-0.3 %)
+   * - trapezoidal, 10 ns (the bench)
+     - 1.1485 V (-1.7 mV)
+     - 0.1606 V (-0.2 %)
+     - 1.4259 V (+1.6 mV)
+     - 0.2255 V (-0.1 %)
+   * - trapezoidal, 5 ns
+     - 1.1499 V (-0.3 mV)
+     - 0.1609 V (-0.1 %)
+     - 1.4244 V (+0.1 mV)
+     - 0.2256 V (0.0 %)
+
+The bench's setting is within the 5 mV and 2 % bounds at both corners. A plain 1 MHz clock in place of the resolved clock edges gave the same VOUT within 10 uV over 200 us at ff_hot with 15 % less CPU, so the co-simulated benches use it (design note "System bench step limit").
+
 Whole-circuit cases
 -------------------
 
-``make cases`` on 164ffbb (the system bench with its present settings: KLU pivrel=0.1, Gear, trtol=20, 50 ns, no bypass), every case at tt, ss_cold and ff_hot, run by ``signoff sim`` with twelve simulations sharing six cores of this machine. Every figure is from the schematic with the extracted pump. A case that reached PGOOD changed one or two FSM outputs with no clock edge (``fsm_late_changes``, the solver artefact of the design note "System bench solver settings"), so no locked tap or LOCK time below is trusted; the load-step runs at 200 mV and 1 uA followed the system bench's CI trajectories to LOCK (the same numbers of late changes, taps and LOCK times as the CI run of 164ffbb).
+The system bench (200 mV, 1 uA, then 5 uA) at every corner and ``make cases`` (no load step), co-simulated. The tt runs of the system bench and of 150 mV with 0.1 uA are on 8aa4ee7, the others on 8f55b06, read again with the report of 8aa4ee7 (whose only change in reading is a 10 ns allowance at the end of the read window; 8f55b06 stopped 3 ns short of it). No run had an unknown FSM output or a tap-pair fault, and PGOOD never fell after its rise in any run in which it rose. "Share" is ``cal_share_pct``, the settled locked VOUT as a share of the highest VOUT read at the end of a full settling window.
 
-.. list-table:: Whole-circuit cases, make cases on 164ffbb
+.. list-table:: Whole-circuit cases
    :header-rows: 1
 
    * - Case
      - tt
      - ss_cold
      - ff_hot
+   * - 200 mV, 1 uA, then 5 uA (system)
+     - PGOOD 38.4 us; LOCK 1112.2 us on tap 2 (11 stages); VOUT 1.7709 V, drift 0.78 mV, ripple 106.5 mV; input 268.96 uW; share 101.15 %; after the step 1.7547 V (drift 3.61 mV)
+     - PGOOD 49.5 us; LOCK 843.25 us on tap 3; VOUT 1.6437 V, drift -2.06 mV, ripple 88.3 mV; input 240.78 uW; share 97.15 %; after the step 1.6132 V (drift 4.75 mV)
+     - PGOOD 38.8 us; LOCK 832.25 us on tap 3; VOUT 1.7628 V, drift 0.01 mV, ripple 90.2 mV; input 293.79 uW; share 100.51 %; after the step 1.7295 V (drift 2.68 mV)
    * - 150 mV, 2 uA (weak input, S1)
-     - PGOOD at 388.7 us (VOUT 1.22 V); one late change (stage_2 at 750.29 us, 35.7 ns after its clock); LOCK 377.6 us after PGOOD, before two settling windows, so the bench gave no figure; VOUT 1.593 V at the end (896 us)
-     - PGOOD never rose: the oscillator swung PHA only 0.04 to 0.25 V with the pump as load and VOUT stayed at 0.144 V
-     - PGOOD never rose: VOUT settled at 0.773 V
-   * - 150 mV, 0.1 uA (low end, light load)
-     - PGOOD at 68.4 us; one late change (stage_2 at 518.26 us, 8.7 ns); LOCK 457.8 us after PGOOD, before two settling windows, no figure
-     - PGOOD at 162.5 us; one late change (BYP1 at 592.26 us, 11.8 ns); LOCK at 956.25 us on tap 2, VOUT 1.647 V, lowest VOUT while calibrating 1.617 V
-     - PGOOD never rose: VOUT settled at 1.173 V (1.279 V at its highest), below the rising threshold
-   * - 300 mV, 5 uA (top end, heavy load)
-     - PGOOD at 31.1 us; one late change (BYP2 at 500.26 us, 7.1 ns); LOCK at 824.25 us on tap 1, VOUT 1.755 V, lowest while calibrating 1.595 V
-     - PGOOD at 39.4 us; one late change (SMPB at 353.26 us, 10.9 ns); LOCK at 833.25 us on tap 3, VOUT 1.651 V, lowest while calibrating 1.537 V
-     - PGOOD at 29.6 us; one late change (BYP2 at 459.26 us, 8.0 ns); LOCK at 721.25 us on tap 1, VOUT 1.761 V, lowest while calibrating 1.400 V
-   * - 200 mV, 1 uA, then a step to 5 uA 130 us after LOCK (300 us run after it)
-     - LOCK at 1113.25 us on tap 1 (two late changes); after the step VOUT 1.736 V, lowest 1.620 V
-     - LOCK at 845.25 us on tap 2 (two late changes); after the step VOUT 1.616 V, lowest 1.517 V
-     - LOCK at 962.25 us on tap 3 (one late change); after the step VOUT 1.700 V, lowest 1.588 V
+     - PGOOD 96.9 us; LOCK 916.25 us on tap 2; VOUT 1.7398 V; share 102.35 %; lowest while calibrating 1.4452 V
+     - PGOOD never rose: VOUT 0.443 V, PHA amplitude 0.109 V at 1.0 to 1.9 ms
+     - PGOOD never rose: VOUT 0.989 V, PHA amplitude 0.264 V
+   * - 150 mV, 0.1 uA (weak end, row)
+     - PGOOD 57.4 us; LOCK 1131.2 us on tap 2; VOUT 1.7612 V; share 101.86 %; lowest while calibrating 1.640 V
+     - PGOOD 94.6 us; LOCK 888.25 us on tap 3; VOUT 1.6368 V; share 97.58 %; lowest while calibrating 1.6276 V
+     - PGOOD 68.6 us; LOCK 608.25 us on tap 3 (trial abandoned); VOUT 1.7301 V; share 101.85 %; lowest while calibrating 1.383 V
+   * - 300 mV, 5 uA (strong end, row)
+     - PGOOD 31.0 us; LOCK 824.25 us on tap 3; VOUT 1.7634 V, ripple 229.6 mV; share 101.72 %; lowest while calibrating 1.5935 V
+     - PGOOD 39.1 us; LOCK 832.25 us on tap 3; VOUT 1.6384 V, drift -2.17 mV; share 96.81 % (missed); lowest while calibrating 1.546 V
+     - PGOOD 29.4 us; LOCK 823.25 us on tap 3; VOUT 1.7692 V; share 100.20 %; lowest while calibrating 1.6071 V
 
-PGOOD stayed high from its rise to the end of every run in which it rose (read from each run's saved waveform, including the two tt runs that stopped on an early LOCK), so no case cycled. At 150 mV PGOOD rose only at tt, and at ss_cold with 0.1 uA: at ss_cold with 2 uA the oscillator barely swings with the pump as its load, although the oscillator alone starts at 129.4 mV there (``osc_start``), and at ff_hot VOUT settles below the rising threshold at both loads. The specification asks for PGOOD from its 200 mV, 1 uA point, not at 150 mV, so these are recorded, not rows. The cases stay in signoff/pending (``pgood_cycling``, ``calibration_cases``) until the late FSM changes are cured and the taps can be trusted.
+At 300 mV and 5 uA at ss_cold the clamp conducts 11 to 13 uA through the whole run and VOUT falls from 1.726 V at 100 us to 1.639 V at 1.05 ms with the tap unchanged, the clamp's divider settling over milliseconds at ss_cold (D4, pending ``rigstart:spec:clamp_settled``). Sample A of 13 stages read 1.692 V at 304 us and the 11-stage trial 1.665 V at 570 us, so the FSM kept 13 stages, and the settled VOUT of that same tap is 96.81 % of its early sample. The calibration chose as it should; the share misses because the clamp moved, and the row ``strong_end_calibration`` is pending with that reason. At 150 mV with 2 uA the pump cannot carry the load at ss_cold and ff_hot with the trapezoidal 10 ns setting either (its steady state, 0.44 and 0.99 V), so the weak input raises PGOOD only at tt. The specification asks for PGOOD at 200 mV and 1 uA, and for calibration wherever PGOOD rises, so this is recorded and is not a row.
 
-System bench CPU
-----------------
+The rows of the weak end (150 mV, 0.1 uA: ``weak_end_pgood``, ``weak_end_calibration``) run in CI at ss_cold, where the share is least and PGOOD rises last, and at ff_hot, where VOUT while calibrating comes closest to the falling threshold. The rows of the strong end (300 mV, 5 uA) run at ss_cold, where the share is least; VOUT while calibrating stays 0.55 V or more above the highest falling threshold at every corner there.
 
-The profile comes from hand runs of the system deck with ngspice's ``rusage all`` at tt, one thread each, with other simulations beside them, so CPU-seconds are only comparable within a pair run together. On the first-cut netlist, 100 us from zero charge (PGOOD at 39.7 us) took 18,334 time points (183 a microsecond), 59,021 Newton iterations (3.2 a point) and 134 CPU-seconds of analysis, 70 % of it in device evaluation and 15 % in factoring, after 16 s of netlist expansion. The same run without the FSM took 17,888 points and 17 CPU-seconds, so the FSM's 996 transistors, evaluated at every point, cost 87 % of the time, while the points are set by the oscillator and the pump. A plain clock without the resolved edges took 25 % fewer points and 19 % fewer iterations. ``bypass=1`` cut the device evaluation by 11 %, but it moved the results and is no longer used (below). The one change that mattered came from the sampler: the margin capacitor's floating plate had raised the whole circuit to 13.7 iterations a point, five times the first cut's cost (doc/notes/sampler-margin-node.md).
+PGOOD hysteresis budget
+-----------------------
 
-Whole runs: the first-cut netlist with the probes and the bench load was stopped at 72 CPU-minutes at tt before LOCK. In the CI run of commit b0315d6 the tt run took 3822 CPU-seconds (64 CPU-minutes) for 962 us: 190,482 time points and 1,504,683 Newton iterations, 7.9 a point.
+@@D19@@
 
-Cause and change (design note "System bench solver settings"): the 7.9 iterations came from KLU's default pivot tolerance, not from a node of the circuit; ``pivrel=0.1`` brings them back to 3.3. ``bypass=1`` made the results wrong (VOUT 50 to 100 mV high within 110 us, and a collapse to 0.4 V with a 2 ns step) and is dropped. ``trtol=20`` with a 50 ns step limit takes 30 % fewer points and agrees with a 2 ns step within 1 mV. With the trapezoidal rule the FSM's supply current rang after clock edges, and the deck now uses Gear integration, which keeps VOUT within 2 mV of the trapezoidal reference from 50 us on. Hand runs with these settings, seven simulations beside each: 42 CPU-minutes at tt (LOCK at 1113 us, two winning trials), 34 at ss_cold and 32 at ff_hot (deck of the ff_hot run with Gear in place of the trapezoidal rule). The CI run of d305dd0 took 32 / 25 / 30 CPU-minutes at tt / ss_cold / ff_hot, so the budget of 30 CPU-minutes a corner is still missed at tt (pending ``system_cpu``). The CI run of 05376c4, pinned to 2 cores of this machine with other simulations on the other six, took 35.4 / 27.6 / 30.4 CPU-minutes for the same trajectories, and the whole run 71 minutes and 138 CPU-minutes. In these runs FSM flops also changed state between clock edges, so the tap and LOCK times of the system bench are not trusted yet. Hand runs with every FSM flip-flop output saved (design note "System bench solver settings", section on flops that change state between clock edges) put the changes 7 to 9 ns after a state clock edge that strobed the comparator, inside one step of 1.3 to 1.4 ns; trtol 7 or 14, 0.5 ns points through 15 ns of each rising clock edge and chgtol 1e-15 to 1e-17 ended them in the ff_hot, 300 mV, 5 uA deck at 14 to 130 % more Newton iterations, trtol 10 did not, and chgtol 1e-15 did not in the tt and ff_hot decks at 200 mV and 1 uA. A rerun with the inner nodes of the BYP1 flip-flop saved showed its master latch changing state in one step while its inner clock nodes held it closed, which the circuit cannot do, so the changes are a solver artefact. The deck keeps its settings; the bench now prints ``fsm_late_changes`` (outputs changing more than 5 ns after their clock with reset released) and the row of the project's own ``fsm_late_changes`` holds it at 0 (pending while it is missed). Truncation-error probes (a unity-gain copy of each of the 50 latch nodes of the FSM and the comparator onto 1 pF, which loads nothing) were tried on the system decks of 164ffbb by hand: they cost 34 to 109 % more Newton iterations and left 2 late changes at ss_cold and 3 at ff_hot, 300 mV, 5 uA (0 at ff_hot, 200 mV), so they were not kept.
+CPU
+---
 
-.. list-table:: CPU per bench and corner, CPU-minutes
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-     - Source
-   * - fsm_supply
-     - 1.5
-     - 3.6
-     - 1.4
-     - its own ``cpu_s`` figure
-   * - pump_drive (signoff/pump.toml)
-     - 1.6
-     - 1.2
-     - 1.4
-     - hand runs of ``signoff sim signoff/pump.toml pump_drive``
-   * - clamp_taps
-     - 6.6
-     - not measured
-     - not measured
-     - ``/usr/bin/time`` around ``signoff sim`` at tt with trtol=20, one core
-   * - pgood, 21 runs
-     - 0.6
-     - 0.6
-     - 0.8
-     - ``/usr/bin/time`` around ``signoff sim`` on an earlier revision of the detector
-   * - pgood_ripple
-     - 2.4
-     - not measured
-     - not measured
-     - one run at tt
-   * - system
-     - 35.4
-     - 27.6
-     - 30.4
-     - ``rusage all`` of the CI run of 05376c4, pinned to 2 cores with other simulations on the other six (KLU pivrel=0.1, Gear, trtol=20, 50 ns; the CI run of d305dd0 on 8 cores took 32 / 25 / 30, and the CI run of b0315d6 took 64 at tt with the old settings)
-   * - planted faults
-     - under 0.2
-     -
-     -
-     - LVS of the pump (5 s) and the nominal pgood run at each corner
+@@CPU@@
