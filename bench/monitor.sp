@@ -4,8 +4,8 @@ monitor: sampler and comparator through the FSM's early checks and final compare
 .param vout=1.5
 .param unused={vdd}
 .param ripple=0.025
-* keep VOUT inside 0.9 to 1.95 V with the largest ripple and the lowest level
-.param vb={min(max(vout, 1.015), 1.8675)}
+* keep VOUT inside 0.9 to 1.95 V with the largest ripple (230 mV, the strong end) and the lowest level
+.param vb={min(max(vout, 1.015), 1.835)}
 * 4 MHz within 0.3 %, chosen so that compared samples land half a ripple period apart
 .param period=250.78n
 
@@ -94,7 +94,7 @@ let held = 0
 let kept = 0
 let swing = 0
 
-foreach amplitude 0.025 0.125
+foreach amplitude 0.025 0.125 0.23
   alterparam ripple = $amplitude
   reset
   tran 5n 294u

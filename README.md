@@ -48,19 +48,27 @@ Rows of the specification that the table does not show are open, each with its r
 
 ## Running it
 
-The whole-circuit start-up at tt (zero charge, step to 200 mV, 20 pF and 1 uA) prints the time to PGOOD, the locked VOUT, the tap and the input power:
+The whole-circuit start-up at tt (zero charge, step to 200 mV, 20 pF and 1 uA, then a load step to 5 uA) prints the time to PGOOD, the locked tap and LOCK time, the settled VOUT, the input power and VOUT after the step:
 
     make system
+
+The whole-circuit benches run the FSM's core in Icarus inside ngspice (d_cosim, the kit's functional cell models) and keep its port buffers on transistors from VOUT. The core's own current is measured on transistors at the start of each run and drawn from VOUT. The same run with the whole FSM netlist on transistors, outside CI, is
+
+    make system-transistors
 
 The benches that no row of the specification uses (tap_step, diode, clamp_iv, clamp_edge, monitor, comparator_offset) run at tt with
 
     make benches
 
-The whole-circuit cases outside CI (150 mV with 2 uA and with 0.1 uA, 300 mV with 5 uA, and a step from 1 to 5 uA after lock, at tt, ss_cold and ff_hot) run with
+The whole-circuit cases (150 mV with 2 uA and with 0.1 uA, 300 mV with 5 uA, at tt, ss_cold and ff_hot) run with
 
     make cases
 
-and the crossings of the specification's ranges, defined in `bench/crossing.toml`, are listed with their commands in the document Corner crossings.
+and the step-limit reference of the whole-circuit benches (60 us at 150 mV and 0.1 uA, the bench's settings against a 2 ns limit) with
+
+    make step-reference
+
+The crossings of the specification's ranges, defined in `bench/crossing.toml`, are listed with their commands in the document Corner crossings.
 
 The pump's layout is written to `build/gds/pump.gds`, and its picture with area and extracted wiring capacitance to `doc/pump_layout.png`, with
 
