@@ -1,13 +1,13 @@
 pgood edges per crossing with the pump ripple of a heavy load on VOUT
 
 .param vdd=0.2 vout=1.5
-.param rate=0.5k vpeak=1.6 vlow=0.6 ripple=0.21
+.param rate=0.5k vpeak=1.6 vlow=0.6 ripple=0.23
 .param t1={vpeak/rate} t2={t1+(vpeak-vlow)/rate}
 
 * slow ramp up and down through 10 kohm
 vsrc src 0 pwl(0 0 {t1} {vpeak} {t2} {vlow})
 
-* ripple at twice the oscillator frequency, 1.64 to 1.85 V seen at 300 mV and 5 uA:
+* ripple at twice the oscillator frequency, 225 to 230 mV seen at 300 mV and 5 uA in the co-simulated cases:
 * the output diode lifts VOUT in about a quarter of the half cycle and the load pulls it down
 vripple src rip pulse({ripple/2} {-ripple/2} 0 190n 60n 0 250n)
 rsrc rip vout 10k

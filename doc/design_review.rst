@@ -226,7 +226,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - No row held PGOOD's falling threshold above the 0.9 V floor of the VOUT blocks.
      - minor
      - The pgood bench prints ``vfall_v``, with the row of the project's own ``pgood_fall`` (at least 0.90 V over 20 seeds at every corner).
-     - @@D20@@
+     - ``pgood`` over 20 seeds a corner: 0.971 to 1.061 / 0.939 to 1.009 / 0.949 to 1.038 V at tt / ss_cold / ff_hot after the detector's change (design note "PGOOD falls below 0.9 V at tt and ff_hot"); before it 0.810 V least at ff_hot.
    * - D21
      - Four whole-circuit runs a corner do not fit the CPU table.
      - major
@@ -236,7 +236,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - VOUT's ripple is larger than the plan's budget because the clamp's current passes the output diode too.
      - minor
      - The system bench prints ``vout_ripple_mv``, the peak-to-peak ripple in its read window.
-     - 106.5 / 88.3 / 90.2 mV at tt / ss_cold / ff_hot at 200 mV and 1 uA, inside the 210 mV of ``pgood_ripple`` and the 125 mV of ``monitor``. At 300 mV and 5 uA the cases read 225 to 230 mV: @@D22@@
+     - 106.5 / 88.3 / 90.2 mV at tt / ss_cold / ff_hot at 200 mV and 1 uA, inside the 210 mV of ``pgood_ripple`` and the 125 mV of ``monitor``. At 300 mV and 5 uA the cases read 224.5 to 229.6 mV, so ``pgood_ripple`` now uses 230 mV and ``monitor`` adds 230 mV to its 25 and 125 mV (no wrong decision at any corner, signoff sim on 8aa4ee7 with that change; pending ``monitor_decision_ff_hot``).
    * - D23
      - Gear at a 50 ns step damped the oscillator, so VOUT read low where the pump and not the clamp sets it.
      - blocker
@@ -330,7 +330,51 @@ The rows of the weak end (150 mV, 0.1 uA: ``weak_end_pgood``, ``weak_end_calibra
 PGOOD hysteresis budget
 -----------------------
 
-@@D19@@
+When PGOOD rises, the FSM's clock gate opens and its current steps from the idle to the calibrating value, and VOUT falls by that step times the pump's output resistance with the pump's time constant. A trial may take VOUT a further 3.5 % below the reference before it is abandoned, and the ripple that passes the detector's input filter adds to both. Their sum must stay below the least hysteresis, or PGOOD falls before sample A and the start repeats.
+
+The current step is taken at the highest rising threshold over 20 seeds, from the FSM core's currents that the system bench measured at each corner (``fsm_calibrating_ua_at_*`` less ``fsm_idle_ua_at_*``, interpolated between 0.9 and 1.4 V, the system runs of the section Whole-circuit cases). The output resistance is the plan's worst, 13 / (f C) at 1.6 MHz and 10 pF (0.81 Mohm; 0.68 Mohm at the 1.9 MHz that the runs show). The ripple after the detector's filter is the 90 to 107 mV of the system bench's read window divided by 2 pi f RC of the 2 us filter at 4 MHz. The thresholds are those of the detector in the design note "PGOOD falls below 0.9 V at tt and ff_hot" (pgood, 20 seeds a corner).
+
+.. list-table:: Hysteresis budget at PGOOD's rise
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Highest rise over 20 seeds
+     - 1.308 V
+     - 1.264 V
+     - 1.271 V
+   * - FSM current step there (calibrating less idle)
+     - 0.159 uA
+     - 0.149 uA
+     - 0.162 uA
+   * - Step times 0.81 Mohm
+     - 128 mV
+     - 121 mV
+     - 131 mV
+   * - Abort step, 3.5 % of the rise
+     - 46 mV
+     - 44 mV
+     - 44 mV
+   * - Ripple after the filter
+     - 2 mV
+     - 2 mV
+     - 2 mV
+   * - Sum
+     - 176 mV
+     - 167 mV
+     - 177 mV
+   * - Least hysteresis over 20 seeds
+     - 245 mV
+     - 223 mV
+     - 226 mV
+   * - Margin
+     - 69 mV
+     - 56 mV
+     - 49 mV
+
+The FSM core draws 0.29 to 0.36 uA while calibrating at 1.95 V and 0.04 to 0.06 uA idle (the three system runs), inside the plan's 0.5 and 0.1 uA, so its calibrating current is not lowered. Under a large ripple the detector's comparator rectifies it and its thresholds on a ramp move (pending ``pgood_ripple_shift``), which this budget does not hold. In the whole-circuit runs VOUT while calibrating stayed 0.34 V or more above the highest falling threshold (1.383 V at 150 mV and 0.1 uA at ff_hot), and PGOOD never fell after its rise.
 
 CPU
 ---

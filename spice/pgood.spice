@@ -34,11 +34,12 @@ xc2 N2 N1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pair gate load compensation
-* The gates of xa and xh load N5 and xb loads N4 (roughly 100 and 70 fF), which pulls the capacitive ratio up to
+* The gates of xa and xh load N5 and xb loads N4 (roughly 140 and 120 fF), which pulls the capacitive ratio up to
 * 30 % below the diodes' at ss_cold. Caps from VS of about alpha / (1 - alpha) times that load keep both ratios equal,
-* so the pA diodes never restore a ratio and the thresholds do not depend on VOUT's history. Trimmed on pgood_dip.
-xcc5 VS N5 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-xcc4 VS N4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* so the pA diodes never restore a ratio and the thresholds do not depend on VOUT's history. Trimmed on pgood_dip
+* and scaled with the pair's gate area since.
+xcc5 VS N5 sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07
+xcc4 VS N4 sky130_fd_pr__cap_mim_m3_1 w=6.61 l=6.61
 
 * tail bias, long lvt channel in strong inversion: 20 to 31 nA at 1.5 V from ss to ff,
 * where a subthreshold source would spread a hundredfold
@@ -72,12 +73,13 @@ xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair: trips where one divider drop equals the threshold difference,
 * 0.086 / 0.089 / 0.089 V (ss / tt / ff) at 0.1 nA/um and L=1; the L=4 pair adds about 12 mV of body effect
-* W*L = 64 um2 against mismatch, gm/id 27 to 30 /V in subthreshold
-xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* xa is 25 um wide so that xh adds the hysteresis below. xb is 12 % wider than xa, which raises the trip
+* drop by about 4 mV and the rise by 20 to 75 mV (ss_cold to ff_hot), to keep the fall above 0.9 V at the low-rise seeds.
+xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* hysteresis: PGOOD high widens the xa side from 16 to 23.3 um, which lowers the trip drop by n*UT*ln(23.3/16),
-* about 13 mV at gm/id 28 /V, while the divider stays unswitched; minimum switches, since they carry part of a 10 to 15 nA tail
+* hysteresis: PGOOD high widens the xa side from 25 to 32.3 um, which lowers the trip drop by n*UT*ln(32.3/25),
+* about 9 mV at gm/id 28 /V, while the divider stays unswitched; minimum switches, since they carry part of a 10 to 15 nA tail
 xh Y N5 H VSS sky130_fd_pr__nfet_01v8 w=7.3 l=4 ad=2.117 as=2.117 pd=15.18 ps=15.18
 xhs H PGOOD H2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhf H2 E S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -90,8 +92,9 @@ xep E VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 
 xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=2.58 ps=2.58
 
 * mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
-xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W*L = 64 um2 at the same W/L, since the mirror's threshold mismatch set most of the rise spread
+xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * the cap from PGOOD kicks X at each edge, so the output holds through the ripple until the slow
 * hysteresis branch has moved X
 xcx PGOOD X sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -99,10 +102,15 @@ xcx PGOOD X sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcy Y VOUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * output, sized so that PGOOD stays low while VOUT is below the thresholds of the logic
-xi1n PGOODB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xi1n is long because X crosses the first inverter's threshold slowly. At L=1 it drew about 2 uA from VOUT
+* for tens of microseconds before each rising edge (ff_hot), which moved VOUT through a 10 kohm source.
+xi1n PGOODB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi1p PGOODB X VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n PGOOD PGOODB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2p PGOOD PGOODB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* local decoupling, so that the output edges draw their charge from here and not through VOUT's source resistance
+xcd VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * wire load
 cwvs VS VSS 2f
