@@ -43,9 +43,18 @@ Schematic, `signoff sim signoff/rigstart.toml pgood --corner tt,ss_cold,ff_hot -
 
 Every value of pgood_rise, pgood_rise_mismatch, pgood_hysteresis, pgood_hysteresis_mismatch, pgood_fall, pgood_ripple and pgood_dip is met. The highest rise (1.308 V, tt) is 42 mV below the 1.35 V limit and the lowest fall (0.939 V, ss_cold) is 39 mV above 0.9 V.
 
-The deliberate fault tests/faults/pgood_hysteresis_polarity.patch still applies, with fuzz 2 because the comment above xh now gives the new widths. On the patched detector pgood_hysteresis reads -24 to 23 mV.
+The deliberate fault tests/faults/pgood_hysteresis_polarity.patch was regenerated against the new comment above xh and applies without fuzz. On the patched detector pgood_hysteresis reads -24 to 23 mV.
 
 Under the 210 mV ripple of pgood_ripple, the thresholds on the ramp depend on the integration step and are not resolved. On a scratch copy of the deck with a 30 um decoupling capacitor, the ss_cold rise and fall were 1.012 V and 0.831 V at the bench's 10 ns maximum step and 1.437 V and 1.185 V at 5 ns. The edge count stayed at one at both steps.
+
+## Integration step
+
+Later scratch runs of this detector (copies of the decks with a lower maximum step, schematic, nominal) showed two figures that depend on the step more than on the detector:
+
+- Under 210 mV of ripple PGOOD gave three edges on the falling crossing at ff_hot with 5 ns and 2.5 ns maximum steps, against one at the deck's 10 ns; with 230 mV (the deck's present ripple) and 5 ns it gave one. xcd filters the bench's ripple behind its 10 kohm source with about 40 ns, so part of the ripple never reaches the detector in this bench.
+- The thresholds on the ramp under ripple move with the step (above), so they are not resolved.
+
+A revision without xcd and with the original xi1n (pair 25 and 28.5 um, xcc4 6.67 um square, the mirror as above) gave one edge at every corner at 10, 5 and 2.5 ns with 210 and 230 mV, rise 1.230 to 1.313 / 1.190 to 1.268 / 1.200 to 1.279 V, fall 0.983 to 1.073 / 0.946 to 1.026 / 0.963 to 1.050 V and least hysteresis 226 / 213 / 208 mV at tt / ss_cold / ff_hot over 20 seeds, with pgood_dip at -3.7 / -0.8 / -1.8 mV at the deck's step but -20.6 to 12.6 mV at 1 to 0.2 us. It was not landed, because the whole-circuit benches and CI had already run on the detector above and were not rerun on it (pending pgood_ripple_step).
 
 ## Revisions not kept
 
