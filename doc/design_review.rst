@@ -211,7 +211,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - VOUT read right after LOCK still recovers from the calibrating current.
      - major
      - VOUT and the input power are read over whole cycles in a 20 us window that opens four slowest pump time constants (4 x 60 us, tap_step's slowest being 53.9 us at ss_cold) after LOCK. The drift against the window one time constant earlier is printed.
-     - ``vout_drift_mv``: 0.78 / -2.06 / 0.01 mV at tt / ss_cold / ff_hot (section Whole-circuit cases). ss_cold still moves with the clamp's slow divider (pending ``rigstart:spec:clamp_settled``).
+     - ``vout_drift_mv``: 0.75 / -1.97 / 0.00 mV at tt / ss_cold / ff_hot in the CI run of 517ab68. ss_cold still moves with the clamp's slow divider (pending ``rigstart:spec:clamp_settled``).
    * - D18
      - A wrapper that drives BYP0 from the vector's most significant bit would hold the wrong pair with all four system figures unchanged.
      - major
@@ -236,7 +236,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - VOUT's ripple is larger than the plan's budget because the clamp's current passes the output diode too.
      - minor
      - The system bench prints ``vout_ripple_mv``, the peak-to-peak ripple in its read window.
-     - 106.5 / 88.3 / 90.2 mV at tt / ss_cold / ff_hot at 200 mV and 1 uA, inside the 210 mV of ``pgood_ripple`` and the 125 mV of ``monitor``. At 300 mV and 5 uA the cases read 224.5 to 229.6 mV, so ``pgood_ripple`` now uses 230 mV and ``monitor`` adds 230 mV to its 25 and 125 mV (no wrong decision at any corner, signoff sim on 8aa4ee7 with that change; pending ``monitor_decision_ff_hot``).
+     - 92.8 / 75.7 / 79.3 mV at tt / ss_cold / ff_hot at 200 mV and 1 uA in the CI run of 517ab68, inside the 125 mV of ``monitor``. At 300 mV and 5 uA the cases read 196.9 to 229.6 mV (runs on 8f55b06 and 517ab68), so ``pgood_ripple`` now uses 230 mV and ``monitor`` adds 230 mV to its 25 and 125 mV (no wrong decision at any corner, signoff sim on 8aa4ee7 with that change; pending ``monitor_decision_ff_hot``).
    * - D23
      - Gear at a 50 ns step damped the oscillator, so VOUT read low where the pump and not the clamp sets it.
      - blocker
@@ -297,7 +297,7 @@ The bench's setting is within the 5 mV and 2 % bounds at both corners. A plain 1
 Whole-circuit cases
 -------------------
 
-The system bench (200 mV, 1 uA, then 5 uA) at every corner and ``make cases`` (no load step), co-simulated. The tt runs of the system bench and of 150 mV with 0.1 uA are on 8aa4ee7, the others on 8f55b06, read again with the report of 8aa4ee7 (whose only change in reading is a 10 ns allowance at the end of the read window; 8f55b06 stopped 3 ns short of it). No run had an unknown FSM output or a tap-pair fault, and PGOOD never fell after its rise in any run in which it rose. "Share" is ``cal_share_pct``, the settled locked VOUT as a share of the highest VOUT read at the end of a full settling window.
+The system bench (200 mV, 1 uA, then 5 uA) and the case rows come from the CI run of 517ab68; the other cases are the ``make cases`` commands run by hand on 517ab68 beside that CI run. Runs on 8f55b06 with the earlier detector gave the same taps and agree within 0.01 V of VOUT and 0.3 % of share. No run had an unknown FSM output or a tap-pair fault, and PGOOD never fell after its rise in any run in which it rose. "Share" is ``cal_share_pct``, the settled locked VOUT as a share of the highest VOUT read at the end of a full settling window.
 
 .. list-table:: Whole-circuit cases
    :header-rows: 1
@@ -306,26 +306,26 @@ The system bench (200 mV, 1 uA, then 5 uA) at every corner and ``make cases`` (n
      - tt
      - ss_cold
      - ff_hot
-   * - 200 mV, 1 uA, then 5 uA (system)
-     - PGOOD 38.4 us; LOCK 1112.2 us on tap 2 (11 stages); VOUT 1.7709 V, drift 0.78 mV, ripple 106.5 mV; input 268.96 uW; share 101.15 %; after the step 1.7547 V (drift 3.61 mV)
-     - PGOOD 49.5 us; LOCK 843.25 us on tap 3; VOUT 1.6437 V, drift -2.06 mV, ripple 88.3 mV; input 240.78 uW; share 97.15 %; after the step 1.6132 V (drift 4.75 mV)
-     - PGOOD 38.8 us; LOCK 832.25 us on tap 3; VOUT 1.7628 V, drift 0.01 mV, ripple 90.2 mV; input 293.79 uW; share 100.51 %; after the step 1.7295 V (drift 2.68 mV)
+   * - 200 mV, 1 uA, then 5 uA (system, CI)
+     - PGOOD 52.2 us; LOCK 1125.25 us on tap 2 (11 stages); VOUT 1.7720 V, drift 0.75 mV, ripple 92.8 mV; input 269.05 uW; share 101.14 %; after the step 1.7558 V (drift 3.57 mV)
+     - PGOOD 69.4 us; LOCK 863.25 us on tap 3; VOUT 1.6439 V, drift -1.97 mV, ripple 75.7 mV; input 240.83 uW; share 97.27 %; after the step 1.6137 V (drift 4.81 mV)
+     - PGOOD 51.2 us; LOCK 844.25 us on tap 3; VOUT 1.7633 V, drift 0.00 mV, ripple 79.3 mV; input 293.84 uW; share 100.50 %; after the step 1.7301 V (drift 2.67 mV)
    * - 150 mV, 2 uA (weak input, S1)
-     - PGOOD 96.9 us; LOCK 916.25 us on tap 2; VOUT 1.7398 V; share 102.35 %; lowest while calibrating 1.4452 V
-     - PGOOD never rose: VOUT 0.443 V, PHA amplitude 0.109 V at 1.0 to 1.9 ms
-     - PGOOD never rose: VOUT 0.989 V, PHA amplitude 0.264 V
-   * - 150 mV, 0.1 uA (weak end, row)
-     - PGOOD 57.4 us; LOCK 1131.2 us on tap 2; VOUT 1.7612 V; share 101.86 %; lowest while calibrating 1.640 V
-     - PGOOD 94.6 us; LOCK 888.25 us on tap 3; VOUT 1.6368 V; share 97.58 %; lowest while calibrating 1.6276 V
-     - PGOOD 68.6 us; LOCK 608.25 us on tap 3 (trial abandoned); VOUT 1.7301 V; share 101.85 %; lowest while calibrating 1.383 V
-   * - 300 mV, 5 uA (strong end, row)
-     - PGOOD 31.0 us; LOCK 824.25 us on tap 3; VOUT 1.7634 V, ripple 229.6 mV; share 101.72 %; lowest while calibrating 1.5935 V
-     - PGOOD 39.1 us; LOCK 832.25 us on tap 3; VOUT 1.6384 V, drift -2.17 mV; share 96.81 % (missed); lowest while calibrating 1.546 V
-     - PGOOD 29.4 us; LOCK 823.25 us on tap 3; VOUT 1.7692 V; share 100.20 %; lowest while calibrating 1.6071 V
+     - PGOOD 118.8 us; LOCK 942.25 us on tap 2; VOUT 1.7406 V; share 102.28 %; lowest while calibrating 1.5447 V
+     - PGOOD never rose: VOUT 0.438 V at most (PHA amplitude 0.109 V in the run on 8f55b06)
+     - PGOOD never rose: VOUT 1.019 V at most (PHA amplitude 0.264 V in the run on 8f55b06)
+   * - 150 mV, 0.1 uA (weak end, rows at ss_cold and ff_hot in CI)
+     - PGOOD 72.4 us; LOCK 1146.25 us on tap 2; VOUT 1.7615 V; share 101.82 %; lowest while calibrating 1.6751 V
+     - PGOOD 116.9 us; LOCK 910.25 us on tap 3; VOUT 1.6363 V; share 97.64 %; lowest while calibrating 1.6294 V
+     - PGOOD 85.5 us; LOCK 625.25 us on tap 3 (trial abandoned); VOUT 1.7301 V; share 101.67 %; lowest while calibrating 1.4377 V
+   * - 300 mV, 5 uA (strong end, rows at ss_cold in CI)
+     - PGOOD 44.0 us; LOCK 837.25 us on tap 3; VOUT 1.7675 V, ripple 203.1 mV; share 101.63 %; lowest while calibrating 1.6118 V
+     - PGOOD 58.3 us; LOCK 852.25 us on tap 3; VOUT 1.6424 V, drift -2.07 mV, ripple 196.9 mV; share 96.93 % (missed); lowest while calibrating 1.5611 V
+     - PGOOD 40.3 us; LOCK 834.25 us on tap 3; VOUT 1.7718 V, ripple 199.9 mV; share 100.19 %; lowest while calibrating 1.6199 V
 
-At 300 mV and 5 uA at ss_cold the clamp conducts 11 to 13 uA through the whole run and VOUT falls from 1.726 V at 100 us to 1.639 V at 1.05 ms with the tap unchanged, the clamp's divider settling over milliseconds at ss_cold (D4, pending ``rigstart:spec:clamp_settled``). Sample A of 13 stages read 1.692 V at 304 us and the 11-stage trial 1.665 V at 570 us, so the FSM kept 13 stages, and the settled VOUT of that same tap is 96.81 % of its early sample. The calibration chose as it should; the share misses because the clamp moved, and the row ``strong_end_calibration`` is pending with that reason. At 150 mV with 2 uA the pump cannot carry the load at ss_cold and ff_hot with the trapezoidal 10 ns setting either (its steady state, 0.44 and 0.99 V), so the weak input raises PGOOD only at tt. The specification asks for PGOOD at 200 mV and 1 uA, and for calibration wherever PGOOD rises, so this is recorded and is not a row.
+At 300 mV and 5 uA at ss_cold the clamp conducts 11 to 13 uA through the whole run, and in the run on 8f55b06 VOUT fell from 1.726 V at 100 us to 1.639 V at 1.05 ms with the tap unchanged, the clamp's divider settling over milliseconds at ss_cold (D4, pending ``rigstart:spec:clamp_settled``). Sample A of 13 stages read 1.694 V and the settled VOUT of the same tap 1.642 V in the CI run, so the FSM kept 13 stages, which the 11-stage trial did not beat, and the share misses because the clamp moved (pending ``rigstart:spec:strong_end_calibration``). At 150 mV with 2 uA the pump cannot carry the load at ss_cold and ff_hot, so the weak input raises PGOOD only at tt. The specification asks for PGOOD at 200 mV and 1 uA, and for calibration wherever PGOOD rises, so this is recorded and is not a row.
 
-The rows of the weak end (150 mV, 0.1 uA: ``weak_end_pgood``, ``weak_end_calibration``) run in CI at ss_cold, where the share is least and PGOOD rises last, and at ff_hot, where VOUT while calibrating comes closest to the falling threshold. The rows of the strong end (300 mV, 5 uA) run at ss_cold, where the share is least; VOUT while calibrating stays 0.55 V or more above the highest falling threshold at every corner there.
+The rows of the weak end (150 mV, 0.1 uA) run in CI at ss_cold, where the share is least and PGOOD rises last, and at ff_hot, where VOUT while calibrating comes closest to the falling threshold. The rows of the strong end (300 mV, 5 uA) run at ss_cold, where the share is least; VOUT while calibrating stays 0.5 V or more above the highest falling threshold at every corner there.
 
 PGOOD hysteresis budget
 -----------------------
@@ -379,4 +379,55 @@ The FSM core draws 0.29 to 0.36 uA while calibrating at 1.95 V and 0.04 to 0.06 
 CPU
 ---
 
-@@CPU@@
+The CI run of 517ab68 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash .ci/run`` with ``signoff run -j 2`` on this 8-core machine while six ``make cases`` runs shared the other six cores, took 66.5 minutes and 121 CPU-minutes (7206 s user, 64 s system), inside 120 minutes and 160 CPU-minutes. The system bench's figures are the transient's and the FSM current run's elapsed seconds as ngspice prints them, one core each; the rest of the table is from earlier runs, as named.
+
+.. list-table:: CPU per bench and corner, CPU-minutes
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - system (budget 12)
+     - 16.7
+     - 12.6
+     - 12.3
+     - CI run of 517ab68 (transient 817 / 653 / 659 s, FSM current 177 / 102 / 76 s); pending ``system_cpu``
+   * - weak end, 150 mV, 0.1 uA (budget 10)
+     -
+     - 9.5
+     - 6.9
+     - CI run of 517ab68
+   * - strong end, 300 mV, 5 uA (budget 10)
+     -
+     - 11.1
+     -
+     - CI run of 517ab68
+   * - fsm_supply
+     - 2.1
+     - 7.2
+     - 1.5
+     - its own ``cpu_s`` figure in the CI run of 517ab68 (124 / 434 / 87 s)
+   * - pump_drive (signoff/pump.toml)
+     - 1.6
+     - 1.2
+     - 1.4
+     - hand runs of ``signoff sim signoff/pump.toml pump_drive`` on an earlier commit
+   * - clamp_taps
+     - 6.6
+     - not measured
+     - not measured
+     - ``/usr/bin/time`` around ``signoff sim`` at tt with trtol=20 on an earlier commit
+   * - pgood, 21 runs
+     - 0.8
+     - 0.8
+     - 0.8
+     - 143 s of user time for the three corners, ``signoff sim`` on 8f55b06
+   * - planted faults
+     - under 0.2
+     -
+     -
+     - LVS of the pump (5 s) and the nominal pgood run at each corner
+
+The co-simulated system bench misses its 12 CPU-minutes at tt, where the calibration tries three taps and runs 1.54 ms, and by a little at ss_cold and ff_hot; the strong end's case run misses its 10 by 1.1 (design note "System bench step limit", section on the cost). The whole circuit with the FSM on transistors took 2991 CPU-seconds at tt for 1.12 ms.

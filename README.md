@@ -21,28 +21,34 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-The limits are the specification's. Rows marked (own) are the project's own.
+The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 517ab68 (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine while six whole-circuit cases ran on the other six: 66.5 minutes, 121 CPU-minutes, exit 0; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in `signoff/pending`). The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 86.7 mV | 129.4 mV | 74.7 mV |
-| VOUT after lock, 200 mV, 1 uA (vout_1u, vout_nominal) | at least 1.4 V, 1.5 V at tt | 1.765 V | 1.656 V | 1.763 V |
-| PGOOD time from zero charge (pgood_time) | at most 200 us | 39.7 us | 51.9 us | 40.3 us |
-| Input power, 200 mV, 1 uA (input_power) | at most 400 uW at tt | 268.8 uW | | |
-| Efficiency, 200 mV, 1 uA (stretch) | at least 2 % at tt | 0.657 % (missed) | | |
-| PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.147 to 1.280 V | 1.112 to 1.261 V | 1.104 to 1.265 V |
-| PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 247 to 316 mV | 183 to 298 mV | 288 to 320 mV |
-| PGOOD edges per crossing under 5 uA ripple (own) | at most 1 | 1 | 1 | 1 |
-| PGOOD rise after a dip against the first rise (own) | within 10 mV | -5.6 mV | -1.3 mV | -2.6 mV |
-| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.922 V | 1.855 V | 1.915 V |
-| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.01 mV | 1.30 mV (missed) | 0.16 mV |
+| VOUT with the tap locked, 200 mV, 1 uA (vout_1u, vout_nominal; co-simulated) | at least 1.4 V, 1.5 V at tt | 1.772 V | 1.644 V | 1.763 V |
+| Locked tap and LOCK time (co-simulated) | | 2 (11 stages), 1125.25 us | 3 (13 stages), 863.25 us | 3 (13 stages), 844.25 us |
+| PGOOD time from zero charge (pgood_time; co-simulated) | at most 200 us | 52.2 us | 69.4 us | 51.2 us |
+| Input power, 200 mV, 1 uA (input_power; co-simulated) | at most 400 uW at tt | 269.1 uW | | |
+| Efficiency, 200 mV, 1 uA (stretch; co-simulated) | at least 2 % at tt | 0.659 % (missed) | | |
+| VOUT after a load step from 1 to 5 uA (own, vout_after_step; co-simulated) | at least 1.4 V | 1.756 V | 1.614 V | 1.730 V |
+| PGOOD falls after its rise, 150 mV, 0.1 uA (own, weak_end_pgood; co-simulated) | at most 0 | | 0 | 0 |
+| Locked VOUT as a share of the best window's, 150 mV, 0.1 uA (own, weak_end_calibration; co-simulated) | at least 97 % | | 97.64 % | 101.67 % |
+| PGOOD falls after its rise, 300 mV, 5 uA (own, strong_end_pgood; co-simulated) | at most 0 | | 0 | |
+| Locked VOUT as a share of the best window's, 300 mV, 5 uA (own, strong_end_calibration; co-simulated) | at least 97 % | | 96.93 % (missed) | |
+| PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.238 to 1.309 V | 1.187 to 1.264 V | 1.199 to 1.271 V |
+| PGOOD falling threshold, 20 seeds (own, pgood_fall) | at least 0.90 V | 0.971 to 1.061 V | 0.939 to 1.010 V | 0.949 to 1.038 V |
+| PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 245 to 269 mV | 223 to 271 mV | 226 to 251 mV |
+| PGOOD edges per crossing under 230 mV of ripple (own) | at most 1 | 1 | 1 | 1 |
+| PGOOD rise after a dip against the first rise (own) | within 10 mV | -4.8 mV | 0.7 mV | 1.2 mV |
+| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.909 V | 1.844 V | 1.902 V |
+| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.00 mV | 1.31 mV (missed) | -0.04 mV |
 | Clamp loop phase margin (clamp_stability) | at least 45 deg | 91.0 deg | 88.2 deg | 93.7 deg |
-| FSM netlist against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
-| FSM outputs changing with no clock edge in the whole-circuit run (own, fsm_late_changes) | 0 | 2 (missed) | 2 (missed) | 1 (missed) |
+| FSM netlist on transistors against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Every figure comes from the CI run of commit 164ffbb (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine while twelve other simulations shared the other six: 1 h 44 min, 202 CPU-minutes of user time, both inflated by the load beside it; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in signoff/pending). Its system runs gave the same figures as the CI run of 05376c4 (71 minutes, 138 CPU-minutes with six simulations beside it), and the same Newton iterations as this session's signoff sim runs of the same decks. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench (tap_step holds it too, but no row uses that bench), and every other block is the schematic. FSM outputs change state with no clock edge in the whole-circuit runs (the fsm_late_changes row), a solver artefact (design note "System bench solver settings": a flip-flop's master latch changed while its clock held it closed) that moved the calibration in these runs, so the locked taps and LOCK times of the system bench are not trusted yet. The system bench's CPU is above the plan's budget of 30 minutes a corner at tt and ff_hot in the CI run of 05376c4, and at every corner in the loaded run of 164ffbb (see the design review). The whole-circuit cases of `make cases` are in the design review's section Whole-circuit cases. The drawn pump's layout, budgets and checks are described in the document Pump layout.
+The co-simulated runs had no unknown FSM output after the reset was released and no stretch in which the pump's switch gates differed from the pair that TAP decodes to. VOUT is read four slowest pump time constants after LOCK (drift 0.75 / -1.97 / 0.00 mV against the window one time constant earlier). The strong end misses at ss_cold because the clamp's divider still settles there and moves VOUT on the locked tap (design review, section Whole-circuit cases). The whole-circuit cases outside CI, the step-limit reference and the run with the FSM on transistors are in the design review. The drawn pump's layout, budgets and checks are described in the document Pump layout.
 
 Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
 

@@ -24,3 +24,6 @@ Gear at 50 ns read 49 mV low at ss_cold, and even Gear at 10 ns 25 mV low. The t
 
 ## Fix
 The whole-circuit benches use the trapezoidal rule with a 10 ns step limit and trtol 20. Gear had been chosen because the FSM's supply current rang from step to step under the trapezoidal rule after clock edges. With the FSM's core in Icarus only its port buffers remain on transistors.
+
+## Cost of the co-simulated run
+A 200 us deck of the tt system run at the kept setting (hand runs of ngspice on the deck that `signoff sim` wrote on 8f55b06, five at once) took 142,711 Newton iterations over 33,388 points (4.3 a point) and 98 s of analysis. KLU without pivrel=0.1 and trtol 7 gave the same counts (101 and 99 s), the default solver took 115 s, and Gear at 10 ns took 177,929 iterations and 125 s, all with VOUT within 0.1 mV. A plain 1 MHz clock in place of the resolved edges (0.5 ns points through the first 3 ns of each edge) took 21 % fewer points and 15 % less time over 200 us at ff_hot with VOUT within 10 uV, and is kept. The bench still takes more than the 12 CPU-minutes a corner of the plan at tt (pending system_cpu).
