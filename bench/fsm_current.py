@@ -25,7 +25,7 @@ STATES = ("calibrating", "idle")
 # at the clock's second rise after it (5.25 us), and the calibrating window starts after that
 RELEASE = 4e-6
 WINDOWS = {"idle": (1e-6, 4e-6), "calibrating": (6e-6, 10e-6)}
-# D5 and the plan's budget for the FSM and its clock buffer, at ff_hot and 1.95 V
+# calibrating and idle budgets of the FSM and its clock buffer at ff_hot and 1.95 V
 BUDGET_UA = {"calibrating": 0.5, "idle": 0.1}
 
 DECK = """fsm core current at 0.9, 1.4 and 1.95 V

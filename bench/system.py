@@ -72,7 +72,8 @@ NAMES = ["vout", "vin", "pha", "pgood", "lock", "tap0", "tap1", "byp0", "byp1", 
 # default solver; pivrel=0.1 keeps its refactored matrix accurate above 1.3 V. No bypass:
 # bypassed devices lifted VOUT by 50 to 100 mV. Step limit and method from the 60 us fine-step
 # reference at 150 mV and 0.1 uA, where the pump and not the clamp sets VOUT: Gear at 50 ns
-# read VOUT 49 mV low at ss_cold, the trapezoidal rule at 10 ns within 2 mV (review, D23).
+# read VOUT 49 mV low at ss_cold, the trapezoidal rule at 10 ns within 2 mV (design note
+# "System bench step limit").
 SOLVER = {"method": "trap", "trtol": 20, "step_limit": 10e-9}
 
 NOISE_DECK = """system kick sizing at {vdd} V
