@@ -7,7 +7,7 @@ pgood edges per crossing with the pump ripple of a heavy load on VOUT
 * slow ramp up and down through 10 kohm
 vsrc src 0 pwl(0 0 {t1} {vpeak} {t2} {vlow})
 
-* ripple at twice the oscillator frequency, 225 to 230 mV seen at 300 mV and 5 uA in the co-simulated cases:
+* ripple at twice the oscillator frequency, 197 to 230 mV seen at 300 mV and 5 uA in the co-simulated cases:
 * the output diode lifts VOUT in about a quarter of the half cycle and the load pulls it down
 vripple src rip pulse({ripple/2} {-ripple/2} 0 190n 60n 0 250n)
 rsrc rip vout 10k

@@ -201,7 +201,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - With the FSM's 996 kit transistors in the whole-circuit deck, flip-flops changed state 7 to 36 ns after a clock edge with no edge to cause them (a solver artefact), and each system run cost 37 to 45 CPU-minutes.
      - blocker
      - The gate netlist now carries port buffers (sky130_fd_sc_hd__buf_1 on the inputs, buf_2 on the outputs, Yosys' iopadmap). The whole-circuit benches keep the buffers on transistors from VOUT and run the core (cal_fsm_core) in Icarus through d_cosim with the kit's functional models (bench/cosim.py). The netlist on transistors stays judged by ``fsm_supply``, and ``make system-transistors`` runs the whole circuit with it at tt outside CI.
-     - ``system`` at every corner gives its locked tap and LOCK time (section Whole-circuit cases). ``make system-transistors`` at tt on 8f55b06 (trapezoidal rule, 10 ns, read again with the report of 8aa4ee7): no flip-flop output changed with no clock edge (``fsm_late_changes`` 0, slowest change 0.62 ns after its clock); the early check abandoned the 11-stage trial, so LOCK came at 602.25 us on tap 3 with VOUT 1.7567 V, where the co-simulated run tried 11 stages for a whole window and locked tap 2 at 1112.2 us with 1.7709 V. At tt the clamp holds every tap within about 1 %, so both calibrations are near ties. The run took 2991 CPU-seconds (583,058 Newton iterations, 3.4 a time point), where the co-simulated run at tt spent 883 s of analysis on a longer run (1,149,107 iterations, 4.4 a point).
+     - ``system`` at every corner gives its locked tap and LOCK time (section Whole-circuit cases). ``make system-transistors`` at tt on 8f55b06 (trapezoidal rule, 10 ns, the detector before its change for ``pgood_fall``, read again with the report of 8aa4ee7): no flip-flop output changed with no clock edge (``fsm_late_changes`` 0, slowest change 0.62 ns after its clock); the early check abandoned the 11-stage trial, so LOCK came at 602.25 us on tap 3 with VOUT 1.7567 V, where the co-simulated run tried 11 stages for a whole window and locked tap 2 at 1112.2 us with 1.7709 V. At tt the clamp holds every tap within about 1 %, so both calibrations are near ties. The run took 2991 CPU-seconds (583,058 Newton iterations, 3.4 a time point), where the co-simulated run at tt spent 883 s of analysis on a longer run (1,149,107 iterations, 4.4 a point).
    * - D16
      - An adc_bridge with an unknown band passed every clock edge as unknown.
      - blocker
@@ -246,7 +246,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
 Step limit
 ----------
 
-60 us from zero charge at 150 mV and 0.1 uA with the co-simulated FSM, hand runs of ``signoff sim ... system --at tstop=6e-5`` with the step limit, method and truncation tolerance given by ``--at tmax``, ``gear`` and ``trtol``, on 9ca2a25. VOUT is cycle-averaged over 50 to 60 us. Up to twelve other simulations shared the machine, so CPU-seconds are rough.
+60 us from zero charge at 150 mV and 0.1 uA with the co-simulated FSM, hand runs of ``signoff sim ... system --at tstop=6e-5`` with the step limit, method and truncation tolerance given by ``--at tmax``, ``gear`` and ``trtol``, on 9ca2a25 with the trtol option that 8f55b06 committed, and with the detector before its change for ``pgood_fall``. VOUT is cycle-averaged over 50 to 60 us. Up to twelve other simulations shared the machine, so CPU-seconds are rough.
 
 .. list-table:: Step limit against a 2 ns reference
    :header-rows: 1
@@ -332,7 +332,7 @@ PGOOD hysteresis budget
 
 When PGOOD rises, the FSM's clock gate opens and its current steps from the idle to the calibrating value, and VOUT falls by that step times the pump's output resistance with the pump's time constant. A trial may take VOUT a further 3.5 % below the reference before it is abandoned, and the ripple that passes the detector's input filter adds to both. Their sum must stay below the least hysteresis, or PGOOD falls before sample A and the start repeats.
 
-The current step is taken at the highest rising threshold over 20 seeds, from the FSM core's currents that the system bench measured at each corner (``fsm_calibrating_ua_at_*`` less ``fsm_idle_ua_at_*``, interpolated between 0.9 and 1.4 V, the system runs of the section Whole-circuit cases). The output resistance is the plan's worst, 13 / (f C) at 1.6 MHz and 10 pF (0.81 Mohm; 0.68 Mohm at the 1.9 MHz that the runs show). The ripple after the detector's filter is the 90 to 107 mV of the system bench's read window divided by 2 pi f RC of the 2 us filter at 4 MHz. The thresholds are those of the detector in the design note "PGOOD falls below 0.9 V at tt and ff_hot" (pgood, 20 seeds a corner).
+The current step is taken at the highest rising threshold over 20 seeds, from the FSM core's currents that the system bench measured at each corner (``fsm_calibrating_ua_at_*`` less ``fsm_idle_ua_at_*``, interpolated between 0.9 and 1.4 V, the system runs of the section Whole-circuit cases). The output resistance is the plan's worst, 13 / (f C) at 1.6 MHz and 10 pF (0.81 Mohm; 0.68 Mohm at the 1.9 MHz that the runs show). The ripple after the detector's filter is the 90 to 107 mV of the system bench's read window divided by 2 pi f RC of the 2 us filter at 4 MHz. The thresholds are those of the detector in the design note "PGOOD falls below 0.9 V at tt and ff_hot" (pgood, 20 seeds a corner, CI run of 517ab68).
 
 .. list-table:: Hysteresis budget at PGOOD's rise
    :header-rows: 1
@@ -374,7 +374,7 @@ The current step is taken at the highest rising threshold over 20 seeds, from th
      - 56 mV
      - 49 mV
 
-The FSM core draws 0.29 to 0.36 uA while calibrating at 1.95 V and 0.04 to 0.06 uA idle (the three system runs), inside the plan's 0.5 and 0.1 uA, so its calibrating current is not lowered. Under a large ripple the detector's comparator rectifies it and its thresholds on a ramp move (pending ``pgood_ripple_shift``), which this budget does not hold. In the whole-circuit runs VOUT while calibrating stayed 0.34 V or more above the highest falling threshold (1.383 V at 150 mV and 0.1 uA at ff_hot), and PGOOD never fell after its rise.
+The FSM core draws 0.29 to 0.36 uA while calibrating at 1.95 V and 0.04 to 0.06 uA idle (the three system runs), inside the plan's 0.5 and 0.1 uA, so its calibrating current is not lowered. Under a large ripple the detector's comparator rectifies it and its thresholds on a ramp move (pending ``pgood_ripple_shift``), which this budget does not hold. In the whole-circuit runs VOUT while calibrating stayed 0.37 V or more above the highest falling threshold over 20 seeds (1.438 V at 150 mV and 0.1 uA at ff_hot in the CI run of 517ab68, against 1.061 V), and PGOOD never fell after its rise.
 
 CPU
 ---

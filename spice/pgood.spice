@@ -91,7 +91,7 @@ xhf H2 E S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 
 xep E VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeb E BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=2.58 ps=2.58
 
-* mirror, |vgs| 0.65 V at 0.1 nA/um and L=1 leaves the pair 0.2 V at VOUT = 0.88 V
+* mirror, |vgs| 0.65 V at 0.1 nA/um (taken at L=1) leaves the pair 0.2 V at VOUT = 0.88 V
 * W*L = 64 um2 at the same W/L, since the mirror's threshold mismatch set most of the rise spread
 xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
