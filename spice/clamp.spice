@@ -4,7 +4,7 @@
 * divider, 20 equal lvt diodes with body to source (isolated p-well)
 * each drop is 0.085 to 0.09 V near the trip, where nfet_01v8_lvt L=1 passes about 0.9 / 8 / 110 pA/um
 * (ss / tt / ff at 0.1 V), so W=100 keeps the string near 10 nA at 1.55 V and ff_hot.
-* The MIM caps set the ratio during fast edges, because the diodes take milliseconds at ss_cold.
+* The MIM caps set the ratio until the diodes settle, which takes about 5 ms at ss_cold.
 xd20 VOUT VOUT N19 N19 sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xd19 N19 N19 N18 N18 sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xd18 N18 N18 N17 N17 sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -40,16 +40,17 @@ xc9 N9 N8 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc8 N8 N7 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc7 N7 N6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc6 N6 N5 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc5 N5 N4 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc5 N5 N4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc4 N4 N3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 N3 N2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 N2 N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* the pair gates load N4 and N5 with about 0.4 pF each. The smaller cap across the fifth diode and the
-* caps from VOUT restore the drop N5 - N4 during edges to within about 10 % of its DC value.
-xcu4 VOUT N4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcu5 VOUT N5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* caps from VOUT, sized so that the caps alone hold N4 and N5 at their DC share of VOUT against the
+* pair's gate charge at ss_cold. Otherwise the trip walks by up to 90 mV over 5 ms there. xcu5 sets
+* the drop N5 - N4 and is the sensitive one, since 0.1 um on its side moves the trip by about 17 mV.
+xcu4 VOUT N4 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xcu5 VOUT N5 sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 
 * tail bias, long lvt channels in strong inversion as in the detector, 20 to 31 nA from ss to ff
 xrb1 R1 VSS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
