@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all fsm layout layout-plot sizing test signoff system benches cases step-reference \
-	system-transistors clean
+	system-transistors flow model fsm-table clean
 
 all: fsm layout
 
@@ -10,6 +10,18 @@ fsm: build/cal_fsm/cal_fsm.spice
 
 build/cal_fsm/cal_fsm.spice: rtl/cal_fsm.sv rtl/cal_fsm.tcl rtl/build_netlist.py
 	$(PYTHON) rtl/build_netlist.py
+
+# the FSM's OpenROAD flow on the netlist of make fsm, in build/flow
+flow: fsm
+	flow/run.sh build/flow
+
+# the model bench at tt, which leaves its tap table and tap-versus-load sweep in build/model/tt
+model: fsm layout
+	signoff sim signoff/rigstart.toml model --corner tt --out build/model/tt
+
+# the FSM bench's table: the model's settled VOUT per tap at every point of the search at tt
+fsm-table: model
+	$(PYTHON) model/fsm_table.py build/model/tt/spec/model/tt/fsm_table.txt rtl/cal_table.txt
 
 layout: build/gds/pump.gds
 

@@ -31,7 +31,12 @@ def run(settle_clocks=None, tables=None):
             raise RuntimeError("iverilog failed\n" + result.stderr[-3000:])
         simulate = ["vvp", "-n", str(image)]
         if tables is not None:
-            simulate.append(f"+tables={Path(tables).resolve()}")
+            # the bench reads numbers only, so the table's comment lines stay here
+            rows = [line for line in Path(tables).read_text().splitlines()
+                    if line.strip() and not line.startswith("#")]
+            cases = Path(workdir) / "tables.txt"
+            cases.write_text("\n".join(rows) + "\n")
+            simulate.append(f"+tables={cases}")
         result = subprocess.run(simulate, capture_output=True, text=True)
     match = re.search(r"^failures = (\d+)$", result.stdout, re.M)
     if result.returncode != 0 or match is None:
@@ -43,7 +48,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--settle-clocks", type=int)
     parser.add_argument("--tables", type=Path,
-                        help="cases file, one a line: VOUT at 7, 9, 11 and 13 stages and the best TAP")
+                        help="cases file, one a line: VOUT at 7, 9, 11 and 13 stages, the best TAP, VIN and load")
     parser.add_argument("--verbose", action="store_true")
     args = parser.parse_args()
     try:

@@ -270,20 +270,36 @@ module tb_cal_fsm;
     wait_lock(name, expected_tap);
   endtask
 
-  // cases from a file, one a line: VOUT at 7, 9, 11 and 13 stages, then the best TAP
+  // end of the climb that the FSM should take over a table
+  function automatic int climb_end();
+    int tap;
+    tap = 3;
+    while (tap > 0 && table_vout[tap-1] * (1.0 - ACCEPT_MARGIN) > table_vout[tap]) tap--;
+    return tap;
+  endfunction
+
+  // cases from a file, one a line: VOUT at 7, 9, 11 and 13 stages, the tap of the highest
+  // VOUT, then VIN and load (not read). The lock must follow the climb and reach 97 % of
+  // the highest VOUT, as the calibration row asks.
   task automatic run_table_file(input string path);
-    int file, best, line;
+    int file, best, line, expected;
     real v7, v9, v11, v13;
+    string rest;
     file = $fopen(path, "r");
     if (file == 0) begin
       fail($sformatf("cannot open %s", path));
       return;
     end
     line = 0;
-    while ($fscanf(file, "%f %f %f %f %d\n", v7, v9, v11, v13, best) == 5) begin
+    while ($fscanf(file, "%f %f %f %f %d", v7, v9, v11, v13, best) == 5) begin
+      void'($fgets(rest, file));
       line++;
       load_table(v7, v9, v11, v13);
-      power_up($sformatf("%s line %0d", path, line), best);
+      expected = climb_end();
+      power_up($sformatf("%s line %0d", path, line), expected);
+      if (table_vout[TAP] < 0.97 * table_vout[best])
+        fail($sformatf("%s line %0d: locked TAP %0d at %0.1f %% of TAP %0d", path, line, TAP,
+                       100.0 * table_vout[TAP] / table_vout[best], best));
     end
     $fclose(file);
     if (line == 0) fail($sformatf("no cases in %s", path));
@@ -292,11 +308,6 @@ module tb_cal_fsm;
   initial begin
     string table_path;
     last_pgood = 1'b0;
-    if ($value$plusargs("tables=%s", table_path)) begin
-      run_table_file(table_path);
-      $display("failures = %0d", failures);
-      $finish;
-    end
     load_table(1.20, 1.30, 1.40, 1.50);
     power_up("best 13", 3);
     load_table(1.30, 1.45, 1.55, 1.40);
@@ -348,6 +359,8 @@ module tb_cal_fsm;
     #(0.2 * PERIOD) PGOOD = 1'b1;
     gated_edges_after_lock = 0;
     wait_lock("short PGOOD pulse after lock", 2);
+
+    if ($value$plusargs("tables=%s", table_path)) run_table_file(table_path);
 
     if (failures == 0) $display("all cases passed");
     $display("failures = %0d", failures);
