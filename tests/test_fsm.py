@@ -19,9 +19,10 @@ def test_calibration_bench(settle_clocks):
     assert log.count("case ") == 12
 
 
-def test_bench_catches_wrong_optimum(tmp_path):
+def test_bench_reports_lock_below_optimum(tmp_path):
+    # the climb stops at 13 stages, while 7 stages would give 10 % more
     cases = tmp_path / "cases.txt"
-    cases.write_text("1.20 1.30 1.40 1.50 2\n")
+    cases.write_text("1.60 1.30 1.40 1.45 0 0.150 1.00e-07\n")
     failures, _ = run_bench.run(8, cases)
     assert failures > 0
 
