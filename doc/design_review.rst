@@ -376,6 +376,61 @@ The current step is taken at the highest rising threshold over 20 seeds, from th
 
 The FSM core draws 0.29 to 0.36 uA while calibrating at 1.95 V and 0.04 to 0.06 uA idle (the three system runs), inside the plan's 0.5 and 0.1 uA, so its calibrating current is not lowered. Under a large ripple the detector's comparator rectifies it and its thresholds on a ramp move (pending ``pgood_ripple_shift``), which this budget does not hold. In the whole-circuit runs VOUT while calibrating stayed 0.37 V or more above the highest falling threshold over 20 seeds (1.438 V at 150 mV and 0.1 uA at ff_hot in the CI run of 517ab68, against 1.061 V), and PGOOD never fell after its rise.
 
+Pump model
+----------
+
+The model's plan changed while it was built: a swing loss from the diodes' zero-bias conductance, a diode floor, the clamp solved by bisection inside the model, the time response from the Elmore delay of the RC ladder at each tap's measured frequency, and the search's detector pairs and decision error. The changed plan was reviewed by a reviewer who had only the specification and the changed plan (M1 to M8). The figures named below are from ``signoff sim`` of the model bench on 85fe18e at the three corners unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - The FSM's calibrating current steps VOUT down by the 13-stage output resistance times 0.4 uA at PGOOD's rise, more than the hysteresis, so PGOOD cycles in a strip of 1 to 4 mV of VIN that a 30 mV grid can miss.
+     - blocker
+     - None yet. The search already finds such points at tt (150 mV and 2 uA, about 195 mV and 5 uA) and ff_hot (150 mV with 0.3 and 0.6 uA, 195 mV with 5 uA), where no tap locks. The grid has 5 mV steps across the crossing only at 0.1 and 5 uA, and no bisection of the crossing at every load.
+     - Rows ``calibration`` and ``model_pgood_falls`` (own), both open in ``signoff/pending``; pending ``model_crossing_grid``.
+   * - M2
+     - The exponential diode fitted near 1 nA/um is optimistic where the conduction pulses reach moderate inversion at 5 uA, by an estimated 0.25 to 1 V on 13 stages.
+     - major
+     - None yet. The fit window and the Bessel form are kept; the floor and the swing loss act at the other end.
+     - Pending ``model_diode_peak``.
+   * - M3
+     - Agreement is judged at 9.7 V with the clamp off, far from where the search decides, while the printed errors on 9 and 7 stages at 150 mV reach -21 % and -75 % at tt.
+     - major
+     - The clamped agreement at 13 stages and 200 mV is a row of its own (``model_agreement_clamp``, -0.10 / -0.15 / -0.26 %). No row judges the shorter taps.
+     - Pending ``model_agreement_points``.
+   * - M4
+     - The Elmore time constant leaves out the diodes' incremental resistance (the unclamped rise measured 135 us at tt), the search starts settled instead of from the ramp, and a tap change shares charge.
+     - major
+     - None yet. The system bench's whole-circuit calibration, co-simulated from zero charge, stands beside the search at the nominal point and the ends of the range.
+     - Pending ``model_time_response``.
+   * - M5
+     - Ripple at 5 uA exceeds the hysteresis, and the search applies both thresholds to VOUT less half the ripple.
+     - major
+     - The detector is judged with 230 mV of ripple on a ramp (``pgood_ripple``, one edge per crossing at every corner). The shift of its thresholds under ripple is open.
+     - ``pgood_ripple``; pending ``pgood_ripple_shift``.
+   * - M6
+     - The search takes the FSM's currents at their budgets (0.5 and 0.1 uA) instead of measured values, and each 0.1 uA moves the 13-stage VOUT by 60 mV or more.
+     - major
+     - None yet. ``fsm_current`` measures 0.13 to 0.36 uA calibrating in the system bench, which the model bench does not take.
+     - Pending under ``calibration``.
+   * - M7
+     - The worst of 20 seeds is about 2.2 sigma, the monitor row divides by the nominal rise, and a step must gain more than the margin and the error before it is taken.
+     - minor
+     - ``decision_error`` reads 0.64 to 0.67 %, about half the least margin. The statistic and the lowest rise are open.
+     - ``decision_error``; pending ``model_offset_statistic``.
+   * - M8
+     - Points where PGOOD never rises must be excluded, the reference must be the best tap, and the FSM bench's table is made at tt only.
+     - minor
+     - Points where the 13-stage VOUT in reset stays below the pair's rising threshold are left out, and the reference is the highest settled VOUT over the four taps. The table is made at tt by ``make fsm-table``.
+     - ``tests/test_model.py``; pending ``fsm_table_corners``.
+
 CPU
 ---
 
