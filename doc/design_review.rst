@@ -394,7 +394,7 @@ The model's plan changed while it was built: a swing loss from the diodes' zero-
      - The FSM's calibrating current steps VOUT down by the 13-stage output resistance times 0.4 uA at PGOOD's rise, more than the hysteresis, so PGOOD cycles in a strip of 1 to 4 mV of VIN that a 30 mV grid can miss.
      - blocker
      - None yet. The search already finds such points at tt (150 mV and 2 uA, about 195 mV and 5 uA) and ff_hot (150 mV with 0.3 and 0.6 uA, 195 mV with 5 uA), where no tap locks. The grid has 5 mV steps across the crossing only at 0.1 and 5 uA, and no bisection of the crossing at every load.
-     - Rows ``calibration`` and ``model_pgood_falls`` (own), both open in ``signoff/pending``; pending ``model_crossing_grid``.
+     - Rows ``calibration`` and ``model_pgood_falls`` (own), both open in ``signoff/pending``; pending ``model_crossing_grid``. A co-simulated system run at one of the failing points (ff_hot, 150 mV, 0.3 uA, no load step, ``signoff sim`` on b17c0ef) had no PGOOD fall and locked 13 stages at 1.723 V, so the model is pessimistic there.
    * - M2
      - The exponential diode fitted near 1 nA/um is optimistic where the conduction pulses reach moderate inversion at 5 uA, by an estimated 0.25 to 1 V on 13 stages.
      - major
