@@ -37,6 +37,7 @@ module tb_cal_fsm;
   always #(PERIOD / 2) CLK = ~CLK;
 
   int failures = 0;
+  int cases_done = 0;
 
   function automatic void fail(input string message);
     failures++;
@@ -255,6 +256,7 @@ module tb_cal_fsm;
       fail($sformatf("%s: VOUT fell %0.1f mV before the abort, more than %0.1f mV", name,
                      1e3 * abort_drop, 1e3 * abort_allowed));
     $display("case %s: TAP = %0d after %0d clocks, taps %s", name, TAP, clocks, visited_path());
+    cases_done++;
     if (abort_drop >= 0.0)
       $display("  aborted %0.1f us into the trial, %0.1f mV below the reference (bound %0.1f mV)",
                abort_after / 1000.0, 1e3 * abort_drop, 1e3 * abort_allowed);
@@ -367,11 +369,18 @@ module tb_cal_fsm;
     $finish;
   end
 
+  // every case must lock within a bounded number of clocks, however many cases a table adds
   initial begin
-    #(20.0 * LOCK_TIMEOUT * PERIOD);
-    fail("bench timed out");
-    $display("failures = %0d", failures);
-    $finish;
+    int seen;
+    forever begin
+      seen = cases_done;
+      #(4.0 * LOCK_TIMEOUT * PERIOD);
+      if (cases_done == seen) begin
+        fail("bench timed out");
+        $display("failures = %0d", failures);
+        $finish;
+      end
+    end
   end
 
 endmodule
