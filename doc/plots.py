@@ -33,7 +33,10 @@ def folder(spec, bench, corner):
 
 
 def startup(spec):
-    wave = read_wrdata(folder(spec, "system", "tt") / "system.txt", NAMES)
+    path = folder(spec, "system", "tt") / "system.txt"
+    # the current probes of the VOUT blocks follow the named waves
+    columns = len(path.open().readline().split()) // 2
+    wave = read_wrdata(path, NAMES + [f"probe{index}" for index in range(columns - len(NAMES))])
     t = wave["x"] * 1e6
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.5, 5))
     axes[0].plot(t, wave["vin"], label="VIN")
@@ -106,8 +109,8 @@ def pgood_seeds(spec):
 def clamp_iv(spec):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
-        data = np.loadtxt(folder(spec, "model", corner) / "block_clamp_iv.txt")
-        voltage, current = data[:, 0], np.abs(data[:, 1])
+        data = np.loadtxt(folder(spec, "model", corner) / "block_clamp_iv.txt", skiprows=1)
+        voltage, current = data[:, 1], np.abs(data[:, 2])
         axis.semilogy(voltage, np.maximum(current, 1e-13) * 1e6, label=corner)
     axis.axvline(1.95, color="red", linewidth=0.8)
     axis.set_xlabel("VOUT (V)")

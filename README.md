@@ -21,36 +21,41 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 517ab68 (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine while six whole-circuit cases ran on the other six: 66.5 minutes, 121 CPU-minutes, exit 0; SIGNOFF PASS for the pump, SIGNOFF OPEN for rigstart, whose failures are all in `signoff/pending`). The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below).
+The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit c348862 (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine: 79.5 minutes, 153.5 CPU-minutes), which ended SIGNOFF PASS for the pump and SIGNOFF FAIL for rigstart. Apart from the two model rows on `signoff/pending`, its one unlisted failure was the FSM bench, whose time-out then counted from the start of the bench and ended it before the model's 44 table cases were through; commit 78fcc05 mends that, and its CI run is recorded in the design review. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 86.7 mV | 129.4 mV | 74.7 mV |
-| VOUT with the tap locked, 200 mV, 1 uA (vout_1u, vout_nominal; co-simulated) | at least 1.4 V, 1.5 V at tt | 1.772 V | 1.644 V | 1.763 V |
-| Locked tap and LOCK time (co-simulated) | | 2 (11 stages), 1125.25 us | 3 (13 stages), 863.25 us | 3 (13 stages), 844.25 us |
-| PGOOD time from zero charge (pgood_time; co-simulated) | at most 200 us | 52.2 us | 69.4 us | 51.2 us |
-| Input power, 200 mV, 1 uA (input_power; co-simulated) | at most 400 uW at tt | 269.1 uW | | |
-| Efficiency, 200 mV, 1 uA (stretch; co-simulated) | at least 2 % at tt | 0.659 % (missed) | | |
-| VOUT after a load step from 1 to 5 uA (own, vout_after_step; co-simulated) | at least 1.4 V | 1.756 V | 1.614 V | 1.730 V |
+| VOUT with the tap locked, 200 mV, 1 uA (vout_1u, vout_nominal; co-simulated) | at least 1.4 V, 1.5 V at tt | 1.778 V | 1.721 V | 1.764 V |
+| Locked tap and LOCK time (co-simulated) | | 3 (13 stages), 852.25 us | 3 (13 stages), 875.25 us | 3 (13 stages), 845.25 us |
+| PGOOD time from zero charge (pgood_time; co-simulated) | at most 200 us | 58.8 us | 81.5 us | 51.9 us |
+| Input power, 200 mV, 1 uA (input_power; co-simulated) | at most 400 uW at tt | 268.1 uW | | |
+| Efficiency, 200 mV, 1 uA (stretch; co-simulated) | at least 2 % at tt | 0.663 % (missed) | | |
+| VOUT after a load step from 1 to 5 uA (own, vout_after_step; co-simulated) | at least 1.4 V | 1.757 V | 1.694 V | 1.731 V |
 | PGOOD falls after its rise, 150 mV, 0.1 uA (own, weak_end_pgood; co-simulated) | at most 0 | | 0 | 0 |
-| Locked VOUT as a share of the best window's, 150 mV, 0.1 uA (own, weak_end_calibration; co-simulated) | at least 97 % | | 97.64 % | 101.67 % |
+| Locked VOUT as a share of the best window's, 150 mV, 0.1 uA (own, weak_end_calibration; co-simulated) | at least 97 % | | 100.33 % | 101.76 % |
 | PGOOD falls after its rise, 300 mV, 5 uA (own, strong_end_pgood; co-simulated) | at most 0 | | 0 | |
-| Locked VOUT as a share of the best window's, 300 mV, 5 uA (own, strong_end_calibration; co-simulated) | at least 97 % | | 96.93 % (missed) | |
-| PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.238 to 1.309 V | 1.187 to 1.264 V | 1.199 to 1.271 V |
-| PGOOD falling threshold, 20 seeds (own, pgood_fall) | at least 0.90 V | 0.971 to 1.061 V | 0.939 to 1.010 V | 0.949 to 1.038 V |
+| Locked VOUT as a share of the best window's, 300 mV, 5 uA (own, strong_end_calibration; co-simulated) | at least 97 % | | 100.04 % | |
+| PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.238 to 1.308 V | 1.187 to 1.264 V | 1.199 to 1.271 V |
+| PGOOD falling threshold, 20 seeds (own, pgood_fall) | at least 0.90 V | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V |
 | PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 245 to 269 mV | 223 to 271 mV | 226 to 251 mV |
 | PGOOD edges per crossing under 230 mV of ripple (own) | at most 1 | 1 | 1 | 1 |
 | PGOOD rise after a dip against the first rise (own) | within 10 mV | -4.8 mV | 0.7 mV | 1.2 mV |
-| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.909 V | 1.844 V | 1.902 V |
-| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.00 mV | 1.31 mV (missed) | -0.04 mV |
-| Clamp loop phase margin (clamp_stability) | at least 45 deg | 91.0 deg | 88.2 deg | 93.7 deg |
+| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.912 V | 1.850 V | 1.903 V |
+| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.00 mV | -0.05 mV | 0.22 mV |
+| Clamp loop phase margin (clamp_stability) | at least 45 deg | 89.5 deg | 86.6 deg | 92.1 deg |
+| Calibration: least locked VOUT against the best tap's, 150 to 300 mV, 0.1 to 5 uA (calibration; model) | at least 97 % | 0 % (missed) | 99.07 % | 0 % (missed) |
+| Search points where PGOOD falls while calibrating (own, model_pgood_falls; model) | at most 0 | 2 (missed) | 0 | 3 (missed) |
+| Model against the extracted pump, 13 stages, 200 mV, 1 uA, no clamp (model_agreement) | within 5 % | -3.76 % | -4.73 % | -2.76 % |
+| Model against the extracted pump with the clamp (own, model_agreement_clamp) | within 5 % | -0.10 % | -0.15 % | -0.26 % |
+| Monitor decision error against VOUT at PGOOD's rise (own, decision_error) | at most 1.2 % | 0.644 % | 0.670 % | 0.637 % |
 | FSM netlist on transistors against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
+| FSM setup and hold slack, slow and fast Liberty, 5 % derate (fsm_setup_slack, fsm_hold_slack) | at least 0 ns | 7.801 ns, 0.150 ns | | |
+| FSM routing violations (fsm_route) and netlist equivalence (own, fsm_equivalence) | 0 | 0 and 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-The co-simulated runs had no unknown FSM output after the reset was released and no stretch in which the pump's switch gates differed from the pair that TAP decodes to. VOUT is read four slowest pump time constants after LOCK (drift 0.75 / -1.97 / 0.00 mV against the window one time constant earlier). The strong end misses at ss_cold because the clamp's divider still settles there and moves VOUT on the locked tap (design review, section Whole-circuit cases). The whole-circuit cases outside CI, the step-limit reference and the run with the FSM on transistors are in the design review. The drawn pump's layout, budgets and checks are described in the document Pump layout.
-
-Rows of the specification that the table does not show are open, each with its reason, in `signoff/pending`.
+Wherever the model's search locks, the locked VOUT is 99 % or more of the best tap's. The calibration row misses because at a few points near PGOOD's crossing at tt and ff_hot the model puts the pump on the knee where it collapses, and the FSM's calibrating current, taken at its budget, then pulls PGOOD low, so no tap locks there; a co-simulated whole-circuit run at one of those points locked with no fall (design review, section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
 
 ## Running it
 
@@ -81,13 +86,23 @@ The pump's layout is written to `build/gds/pump.gds`, and its picture with area 
     make layout
     make layout-plot
 
+The pump model's bench at tt (block simulations, agreement with the extracted pump, the tap-versus-load sweep and the calibration search with the FSM's RTL in Icarus) runs with
+
+    make model
+
+and the FSM bench's table is made from it with `make fsm-table`. The FSM's OpenROAD flow runs in build/flow with
+
+    make flow
+
+The datasheet's plots are drawn from the run folders of a whole sign-off run with `python3 doc/plots.py build/signoff/rigstart/spec`.
+
 The tests, the build and the whole sign-off, as CI runs them:
 
     bash .ci/run
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy, gdstk, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/rigstart.toml` runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout, Python 3 with numpy, scipy, gdstk, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/rigstart.toml` runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -95,10 +110,12 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 wit
 |---|---|
 | spice/ | one block a file, the top level `rigstart.spice` and the coil model |
 | bench/ | ngspice decks and the scripts that read their waveforms |
-| rtl/ | SystemVerilog of the calibration FSM, its Icarus benches and its synthesis |
+| rtl/ | SystemVerilog of the calibration FSM, its Icarus benches, its synthesis and the FSM bench's table |
+| model/ | Verilog-A model of the pump, its block simulations, fits and calibration search |
+| flow/ | OpenROAD flow configuration, constraints and script of the FSM |
 | layout/ | gdstk script of the pump and its plot |
 | sizing/ | gm/ID and delay tables (`make sizing`) |
 | measure/ | waveform measurements used by the benches |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | configuration, the copied limits and the pending list |
-| doc/ | design review, design notes, pump layout |
+| doc/ | datasheet, design review, design notes, pump layout, the datasheet's plots and their script |

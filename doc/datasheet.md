@@ -1,0 +1,103 @@
+# rigstart datasheet
+
+rigstart is a cold-start step-up converter for SKY130 that runs a wearable sensor chip from a body-worn thermoelectric generator. From 100 to 300 mV behind 2 ohm it builds a boosted rail VOUT of 1.5 V nominal and at least 1.4 V at 1 uA and 200 mV at every corner, with nothing but the generator to start from. An enhanced swing ring oscillator of two native NMOS stages and four off-core coils clocks a 13-stage Dickson pump of native NMOS diodes and 10 pF MIM capacitors. A power-good detector, a shunt clamp, a sample-and-compare monitor and a calibration FSM run from VOUT. Once PGOOD rises, the FSM tries shorter pump taps (13, 11, 9 and 7 stages), keeps the one that gives the highest VOUT, locks it and stops its own clock.
+
+## Block diagram
+
+```
+          2 ohm        L1A           L2A
+ TEG  ---/\/\--+-- VIN --UUU-- LA --UUU------+
+               |        L1B           L2B    |   PHB
+               |   +----UUU-- LB --UUU--+    |    |
+               |   |                    |    |    |
+               |  esro: native pair MA (drain LA, gate PHA), MB (drain LB, gate PHB), tanks
+               |                        PHA  |    |
+               +-------- pump: 13 Dickson stages, clocked by PHA and PHB -------- VOUT --+-- clamp
+                            BYP[2:0] hold nodes 1-2, 3-4 or 5-6 at VIN                 +-- pgood ----- PGOOD
+                                 ^                                                     +-- sampler + comparator
+                                 +---------------- cal_fsm <-- CLK (1 MHz) <-----------+
+                                                     +--> TAP[1:0], LOCK
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VIN | input | | generator input, 100 to 300 mV behind 2 ohm |
+| VSS | ground | | |
+| LA, LB | coil | VIN | drains of the oscillator pair, to L1A and L1B from VIN and to L2A and L2B |
+| PHA, PHB | coil | VIN | phase nodes, the far ends of L2B and L2A |
+| VOUT | output | | boosted rail, load 20 pF plus 0.1 to 5 uA |
+| PGOOD | output | VOUT | power good, high between its rise and its fall |
+| TAP1, TAP0 | output | VOUT | locked tap code, (active stages - 7) / 2 |
+| LOCK | output | VOUT | high once the tap is locked |
+| CLK | input | VOUT | 1 MHz calibration clock |
+
+The four coils are outside the IP: L1A and L1B of 10 uH, L2A and L2B of 40 uH, each with a Q of 8 at 2 MHz.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Source | 100 to 300 mV behind 2 ohm |
+| Load on VOUT | 20 pF plus 0.1 to 5 uA |
+| Temperature | 0 to 70 C |
+| Start | every node at zero charge |
+| CLK | 1 MHz, swinging from VSS to VOUT |
+
+## Operation
+
+Below about 0.6 V of VOUT the logic cannot switch, every bypass gate stays low and the pump runs 13 stages. The detector holds PGOOD low from zero charge, which keeps the FSM in reset with its clock gate closed. When PGOOD rises, the reset is released through a two-flop synchroniser and the FSM waits one settling window of 256 clocks before it samples VOUT into hold A. It then steps the tap down by two stages, waits another window, samples into hold B and strobes the comparator. A trial is kept only when it beats the reference by the acceptance margin of 1.2 to 1.35 %, so taps that the clamp holds level keep the longer pump, and it is checked every 4 us and abandoned at once when VOUT falls 2.8 to 3.5 % below the reference. After the final tap has had one more window, LOCK rises, TAP holds the code and the clock gate closes. A fall of PGOOD resets the FSM to 13 stages, and it calibrates again after the next rise.
+
+## Electrical characteristics
+
+Source: extracted means the pump's layout extracted by Magic (capacitance only) with every other block as its schematic; schematic means the blocks' schematics; model means the Verilog-A model of the pump with parameters from block simulations at the same corner. Co-simulated figures run the FSM's core in Icarus inside ngspice with its port buffers on transistors. Every figure below comes from the CI run of c348862 (`signoff run signoff/rigstart.toml` and, for the pump, `signoff/pump.toml`), unless its run is named.
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Oscillator start, least VIN | pump of 13 stages, 20 pF and 1 uA | 86.7 mV | 129.4 mV | 74.7 mV | at most 150 mV | extracted |
+| VOUT, tap locked | 200 mV, 1 uA | 1.7782 V | 1.7214 V | 1.7635 V | at least 1.4 V, 1.5 V at tt | extracted, co-simulated |
+| Locked tap and LOCK time | 200 mV, 1 uA | 3 (13 stages), 852.25 us | 3 (13 stages), 875.25 us | 3 (13 stages), 845.25 us | | extracted, co-simulated |
+| VOUT after a load step to 5 uA | 200 mV | 1.7571 V | 1.6937 V | 1.7305 V | at least 1.4 V (own) | extracted, co-simulated |
+| PGOOD time from zero charge | step to 200 mV, 20 pF and 1 uA | 58.79 us | 81.48 us | 51.92 us | at most 200 us | extracted, co-simulated |
+| Input power | 200 mV, 1 uA | 268.13 uW | | | at most 400 uW | extracted, co-simulated |
+| Efficiency | 200 mV, 1 uA | 0.663 % | | | 2 % (stretch) | extracted, co-simulated |
+| PGOOD rising threshold | nominal; 20 seeds | 1.28123 V; 1.238 to 1.308 V | 1.23267 V; 1.187 to 1.264 V | 1.24815 V; 1.199 to 1.271 V | 1.0 to 1.35 V | schematic |
+| PGOOD falling threshold | 20 seeds | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V | at least 0.90 V (own) | schematic |
+| PGOOD hysteresis | nominal; 20 seeds | 249.25 mV; 245 to 269 mV | 258.263 mV; 223 to 271 mV | 238.566 mV; 226 to 251 mV | at least 50 mV | schematic |
+| Highest VOUT on any tap | 300 mV, 0.1 uA | 1.9124 V | 1.8499 V | 1.9028 V | at most 1.95 V | extracted |
+| Clamp loop phase margin | conducting | 89.48 deg | 86.62 deg | 92.12 deg | at least 45 deg | schematic |
+| Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.07 % | 0.0 % | at least 97 % (missed) | model |
+| Model against the extracted pump | 13 stages, 200 mV, 1 uA, no clamp | -3.76 % | -4.73 % | -2.76 % | within 5 % | model and extracted |
+| Monitor decision error | worst comparator offset of 20 seeds and ripple at 5 uA, against VOUT at PGOOD's rise | 0.644 % | 0.67 % | 0.637 % | at most 1.2 % (own) | schematic |
+| Weak end, locked VOUT against the best window's | 150 mV, 0.1 uA | | 100.33 % | 101.76 % | at least 97 % (own) | extracted, co-simulated |
+| Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.04 % | | at least 97 % (own) | extracted, co-simulated |
+| FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
+
+The calibration row misses because at some points near PGOOD's crossing at tt and ff_hot the model's search finds PGOOD cycling at the FSM's current step, where no tap locks; wherever a tap locks, the locked VOUT is 99 % or more of the best tap's. The reasons are listed in the design review (section Pump model) and in `signoff/pending`.
+
+## Calibration
+
+The settling window is 256 clocks of the 1 MHz clock, at least four slowest time constants of the pump at the slowest corner. The acceptance margin and the abort step are set by a deliberate imbalance of the sampler's capacitive dividers. The FSM's logic, reset and sequence are checked in Icarus against behavioural tables and against the model's settled VOUT per tap at every point of the search (`fsm` bench), and its netlist on kit transistors against the RTL clock by clock from the lowest VOUT at ss_cold (`fsm_supply`).
+
+## Curves
+
+Start-up at tt, 200 mV, 20 pF and 1 uA, with the load step to 5 uA (extracted pump, co-simulated FSM; CI run of c348862):
+
+![start-up](startup.png)
+
+Settled VOUT against load on each tap at 150 and 300 mV (model at tt, idle current; crosses: the extracted pump with the clamp at 150 mV and 1 uA in the model bench's transient; CI run of c348862):
+
+![VOUT against load](vout_load.png)
+
+PGOOD's rising and falling thresholds over 20 seeds (schematic; CI run of c348862):
+
+![PGOOD thresholds](pgood_seeds.png)
+
+Clamp current against VOUT (schematic, the model bench's block simulation; CI run of c348862):
+
+![clamp I-V](clamp_iv.png)
+
+The pump's layout, 557.0 x 192.4 um (document Pump layout):
+
+![pump layout](pump_layout.png)
