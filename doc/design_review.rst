@@ -479,10 +479,27 @@ The CI run of 517ab68 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash
      - 0.8
      - 0.8
      - 143 s of user time for the three corners, ``signoff sim`` on 8f55b06
+   * - model (budget 8)
+     - 5.2
+     - 5.4
+     - 5.7
+     - its own ``model_cpu_s`` figure (the bench and every simulator it waited for) in the CI run of c348862 (313 / 325 / 340 s)
+   * - model_monitor
+     - 0.3
+     - 0.3
+     - 0.4
+     - wall time of each run in the CI run of c348862 (20 / 17 / 21 s), one core each
+   * - fsm_flow
+     - 1.4
+     -
+     -
+     - 83 CPU-s by ``/usr/bin/time`` on a hand run on 0040eb0; 85 s of wall time in the CI run of c348862
    * - planted faults
      - under 0.2
      -
      -
      - LVS of the pump (5 s) and the nominal pgood run at each corner
+
+The CI run of c348862 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash .ci/run``, took 79.5 minutes and 153.5 CPU-minutes (9103 s user, 106 s system), inside 120 minutes and 160 CPU-minutes. The planted faults took 106 s in all there, the comparator's fault rerunning decision_error at the three corners.
 
 The co-simulated system bench misses its 12 CPU-minutes at tt, where the calibration tries three taps and runs 1.54 ms, and by a little at ss_cold and ff_hot; the strong end's case run misses its 10 by 1.1 (design note "System bench step limit", section on the cost). The whole circuit with the FSM on transistors took 2991 CPU-seconds at tt for 1.12 ms.
