@@ -40,8 +40,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R6
      - The native diodes' bulk is at VSS, so Isat falls 13 to 270 times along the chain and a single-Isat model overestimates VOUT.
      - major
-     - The diodes are tapered from 4 um at the input to 100 um at the top, and the model (not built yet) takes Isat and n per node.
-     - ``diode`` prints Isat and n at source-bulk voltages of 0, 0.8 and 1.6 V.
+     - The diodes are tapered from 4 um at the input to 100 um at the top, and the model takes Isat, n and the zero-bias conductance per diode from its source-bulk voltage, fitted from a sweep up to 10.5 V at each corner.
+     - ``diode`` prints Isat and n at source-bulk voltages of 0, 0.8 and 1.6 V; the model bench's fit runs in CI, and ``model_agreement`` holds the unclamped 13-stage pump at 9.7 V to -3.76 / -4.73 / -2.76 % (CI run of c348862).
    * - R7
      - With the FSM's clock running before PGOOD, the load before PGOOD is 1.4 to 1.5 uA and PGOOD rises late at ss_cold.
      - major
@@ -126,12 +126,12 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
      - A circuit fault in the pump cannot move a model figure once the pump is drawn.
      - major
      - The model-moving circuit fault comes with the model, in a block that stays a schematic.
-     - Not built (pending ``fault_circuit_model``).
+     - ``tests/faults/comparator_input_width.patch`` halves one comparator input device, which the model bench's block simulation and its short form ``model_monitor`` take up; ``decision_error`` must fail (caught in the CI run of c348862).
    * - D10
      - The agreement row sits where the clamp holds VOUT.
      - major
-     - The model will be compared under pump_drive's conditions, without clamp.
-     - Not built (pending ``model``).
+     - The model with its clamp term off is compared with the extracted pump under pump_drive's conditions, simulated by the model bench at every corner, and a row of the project's own compares them with the clamp.
+     - ``model_agreement`` -3.76 / -4.73 / -2.76 % and ``model_agreement_clamp`` -0.10 / -0.15 / -0.26 % at tt / ss_cold / ff_hot (CI run of c348862).
    * - D11
      - A trial to a tap that cannot hold VOUT pulled PGOOD low during calibration, and PGOOD rose again 90 mV below its static threshold.
      - blocker
@@ -155,8 +155,8 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
    * - C1
      - The acceptance threshold, with a 3 sigma offset of the rejecting sign and the hold's droop at a 1.0 V reference, reaches 2.7 to 3.5 %, so a tap 3.2 % better is rejected and the lock misses the 97 % row.
      - major
-     - To be set with the model's calibration search, which carries the offset of either sign (an auto-zeroed final compare, or a margin sized at the lowest calibration VOUT).
-     - Not built (pending ``margin_calibration``).
+     - The model's calibration search carries the comparator's worst offset of either sign with the ripple left after the filter, the smallest margin with the one and the largest with the other.
+     - Model bench: wherever the search locks, 99.07 % or more of the best tap's at every corner (CI run of c348862). The calibration row itself is open for the points where no tap locks (section Pump model, M1).
    * - C2
      - The early checks strobe the comparator through the trial but not through the reference window, and their charge (about 15 nA) lowers the trial's VOUT by about 0.7 % through the pump's output resistance.
      - major
