@@ -78,7 +78,7 @@ The calibration row misses because at some points near PGOOD's crossing at tt an
 
 ## Calibration
 
-The settling window is 256 clocks of the 1 MHz clock, at least four slowest time constants of the pump at the slowest corner. The acceptance margin and the abort step are set by a deliberate imbalance of the sampler's capacitive dividers. The FSM's logic, reset and sequence are checked in Icarus against behavioural tables and against the model's settled VOUT per tap at every point of the search (`fsm` bench), and its netlist on kit transistors against the RTL clock by clock from the lowest VOUT at ss_cold (`fsm_supply`).
+The settling window is 256 clocks of the 1 MHz clock, at least four slowest time constants of the pump at the slowest corner. The acceptance margin and the abort step are set by a deliberate imbalance of the sampler's capacitive dividers. The FSM's logic, reset and sequence are checked in Icarus against behavioural tables and against the model's settled VOUT per tap at every point of the search at tt (`fsm` bench), and its netlist on kit transistors against the RTL clock by clock from the lowest VOUT at ss_cold (`fsm_supply`).
 
 ## Curves
 
