@@ -156,7 +156,7 @@ The first cut was reviewed as a netlist, its CI was rerun on fresh clones, and w
      - The acceptance threshold, with a 3 sigma offset of the rejecting sign and the hold's droop at a 1.0 V reference, reaches 2.7 to 3.5 %, so a tap 3.2 % better is rejected and the lock misses the 97 % row.
      - major
      - The model's calibration search carries the comparator's worst offset of either sign with the ripple left after the filter, the smallest margin with the one and the largest with the other.
-     - Model bench: wherever the search locks, 99.07 % or more of the best tap's at every corner (CI run of c348862). The calibration row itself is open for the points where no tap locks (section Pump model, M1).
+     - Model bench: wherever the search locks, 97.29 / 99.07 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (``cal_ratio_locked_min_pct``, CI run of c348862). The calibration row itself is open for the points where no tap locks (section Pump model, M1).
    * - C2
      - The early checks strobe the comparator through the trial but not through the reference window, and their charge (about 15 nA) lowers the trial's VOUT by about 0.7 % through the pump's output resistance.
      - major

@@ -55,7 +55,7 @@ The limits are the specification's. Rows marked (own) are the project's own. Eve
 | FSM routing violations (fsm_route) and netlist equivalence (own, fsm_equivalence) | 0 | 0 and 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Wherever the model's search locks, the locked VOUT is 99 % or more of the best tap's. The calibration row misses because at a few points near PGOOD's crossing at tt and ff_hot the model puts the pump on the knee where it collapses, and the FSM's calibrating current, taken at its budget, then pulls PGOOD low, so no tap locks there; a co-simulated whole-circuit run at one of those points locked with no fall (design review, section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
+Wherever the model's search locks, the locked VOUT is 97.29 / 99.07 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (cal_ratio_locked_min_pct in the CI runs of c348862 and 78fcc05). The calibration row misses because at a few points near PGOOD's crossing at tt and ff_hot the model puts the pump on the knee where it collapses, and the FSM's calibrating current, taken at its budget, then pulls PGOOD low, so no tap locks there; a co-simulated whole-circuit run at one of those points locked with no fall (design review, section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
 
 ## Running it
 

@@ -74,7 +74,7 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.04 % | | at least 97 % (own) | extracted, co-simulated |
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
 
-The calibration row misses because at some points near PGOOD's crossing at tt and ff_hot the model's search finds PGOOD cycling at the FSM's current step, where no tap locks; wherever a tap locks, the locked VOUT is 99 % or more of the best tap's. The reasons are listed in the design review (section Pump model) and in `signoff/pending`.
+The calibration row misses because at some points near PGOOD's crossing at tt and ff_hot the model's search finds PGOOD cycling at the FSM's current step, where no tap locks; wherever a tap locks, the locked VOUT is 97.29 % or more of the best tap's at tt, 99.07 % at ss_cold and 100 % at ff_hot. The reasons are listed in the design review (section Pump model) and in `signoff/pending`.
 
 ## Calibration
 

@@ -10,3 +10,6 @@ Each node's swing is the clock through its flying capacitor against its top-plat
 
 ## Convergence
 With the clamp as an exponential branch beside a current-controlled pump, ngspice's operating point failed or settled at 0 V on some points (for example 9 stages at 150 mV and 0.1 uA at tt, where a Python copy of the equations gave 2.45 V unclamped). VOUT is now found inside the model by bisection between the pump's equation and the load plus the clamp's current, and each point is solved as its own circuit, since one stiff point stopped a joint operating point of 416.
+
+## Time constants from the clamped schedule
+The first model bench fitted one exponential to VOUT after each tap step of its transient at 150 mV and 1 uA, and stopped with no time constant inside the segment at 11 stages: the clamp held 13, 11 and 9 stages at about 1.7 V there, so VOUT hardly moved and its slow creep was no pump response. The transient now gives amplitude and frequency only, and the search takes each tap's Elmore delay at its measured frequency (design review, section Pump model, M4, which keeps the measured response open).
