@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all fsm layout layout-plot sizing test signoff system benches cases step-reference \
-	system-transistors flow model fsm-table clean
+	system-transistors flow model fsm-table knee clean
 
 all: fsm layout
 
@@ -15,13 +15,27 @@ build/cal_fsm/cal_fsm.spice: rtl/cal_fsm.sv rtl/cal_fsm.tcl rtl/build_netlist.py
 flow: fsm
 	flow/run.sh build/flow
 
-# the model bench at tt, which leaves its tap table and tap-versus-load sweep in build/model/tt
-model: fsm layout
-	signoff sim signoff/rigstart.toml model --corner tt --out build/model/tt
+CORNERS = tt ss_cold ff_hot
 
-# the FSM bench's table: the model's settled VOUT per tap at every point of the search at tt
+# the model bench at every corner, each leaving its tap table and tap-versus-load sweep in
+# build/model/CORNER
+model: fsm layout
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/rigstart.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+# the FSM bench's tables: the model's settled VOUT per tap at every point of the search, a
+# table a corner
 fsm-table: model
-	$(PYTHON) model/fsm_table.py build/model/tt/spec/model/tt/fsm_table.txt rtl/cal_table.txt
+	for corner in $(CORNERS); do \
+	  $(PYTHON) model/fsm_table.py $$corner build/model/$$corner/spec/model/$$corner/fsm_table.txt \
+	    rtl/cal_table_$$corner.txt || exit 1; \
+	done
+
+# the extracted pump on 13 stages under an ideal 213.5 mV clock at ff_hot, 150 mV and 1 uA,
+# from the model bench's folder (design note "Pump model: the knee at ff_hot")
+knee:
+	$(PYTHON) model/knee.py build/model/ff_hot/spec/model/ff_hot 0.15 0.2135 1.956e6 1.0,1.0,1.0,1.0 400 1600
 
 layout: build/gds/pump.gds
 

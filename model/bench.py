@@ -20,18 +20,24 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks, diode, drive, search  # noqa: E402
+sys.path.insert(0, str(ROOT / "bench"))
+import fsm_current  # noqa: E402
 from model.evaluate import operating_points  # noqa: E402
 
 TAPS = [7, 9, 11, 13]
 PHI = 0.8
-FLYING = 10e-12
-# output capacitance for the ripple: the bench's 20 pF and the pump's 2 pF reservoir
-OUTPUT_CAPACITANCE = 22e-12
+# the output capacitance for the ripple is the bench's 20 pF and the pump's reservoir; the
+# reservoir and the flying capacitors are the kit's MIM at the corner (block_mim)
+BENCH_LOAD_CAPACITANCE = 20e-12
 
-# VOUT blocks' own current, at their budgets: the FSM 0.5 uA calibrating and 0.1 uA idle,
-# the detector 0.1 uA
+# VOUT blocks' own current while calibrating at their budgets, the FSM 0.5 uA and the
+# detector 0.1 uA, for the monitor's ripple in decision_error
 CALIBRATING_CURRENT = 0.6e-6
-IDLE_CURRENT = 0.2e-6
+# The search draws the FSM core's current as measured here at the corner, a function of
+# VOUT in each state, as the whole-circuit benches do, plus the detector, comparator and
+# sampler at 0.15 uA, above the 0.14 uA that the system bench read for them locked at
+# 1 uA and ff_hot (CI run of 78fcc05)
+OTHER_BLOCKS = 0.15e-6
 
 # monitor: the sense filter (135 kohm, 20 pF), the A divider's MIM ratio (30 um over 22 um
 # of hold), and the trial's acceptance margin and abort step over corners, from the DC runs
@@ -93,20 +99,47 @@ def amplitude_table(segments):
     return drive_at, share
 
 
+def table_check(rows, committed):
+    """The FSM bench's committed table at this corner against this run's points.
+
+    Prints the points found in only one of them and, over the points in both, the largest
+    difference of a tap's VOUT in mV; with no point in both, no difference is printed.
+    """
+    def points(lines):
+        table = {}
+        for line in lines:
+            fields = line.split()
+            if line.strip() and not line.startswith("#"):
+                table[(fields[5], fields[6])] = [float(x) for x in fields[:4]]
+        return table
+
+    fresh = points(rows)
+    if committed.exists():
+        old = points(committed.read_text().splitlines())
+    else:
+        print(f"{committed.name} is missing", file=sys.stderr)
+        old = {}
+    both = fresh.keys() & old.keys()
+    print(f"fsm_table_unmatched = {len(fresh.keys() ^ old.keys())}")
+    if both:
+        drift = max(abs(a - b) for key in both for a, b in zip(fresh[key], old[key]))
+        print(f"fsm_table_drift_mv = {drift * 1e3:.1f}")
+
+
 def cpu_seconds():
     """User and system time of this process and the simulators it has waited for."""
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
 
 
-def decision_error(offsets, vrise):
+def decision_error(offsets, vrise, output_capacitance):
     """The monitor's worst decision error as a share of VOUT at PGOOD's rise, in %.
 
     The comparator's worst offset is referred to VOUT through divider A, and the ripple
     left after the sense filter is taken at the heaviest load while calibrating.
     """
     offset = max(abs(offsets["offset_max_mv"]), abs(offsets["offset_min_mv"])) * 1e-3 / RATIO_A
-    swing = (LOAD_GRID[-1] + CALIBRATING_CURRENT) / (2e6 * OUTPUT_CAPACITANCE)
+    swing = (LOAD_GRID[-1] + CALIBRATING_CURRENT) / (2e6 * output_capacitance)
     residual = swing / np.sqrt(1 + (2 * np.pi * 4e6 * SENSE_FILTER) ** 2)
     return 100 * (offset + residual) / vrise
 
@@ -115,9 +148,11 @@ def monitor(header, netlist, workdir, corner_vout):
     """Short form of the bench for the monitor's figures alone."""
     offsets = blocks.comparator_offset(header, netlist, workdir, corner_vout)
     detector = blocks.pgood_thresholds(header, netlist, workdir, seeds=[])
+    mim = blocks.mim_capacitance(header, workdir)
     print(f"offset_max_mv = {offsets['offset_max_mv']:.2f}")
     print(f"offset_min_mv = {offsets['offset_min_mv']:.2f}")
-    print(f"decision_error_pct = {decision_error(offsets, detector['vrise_nominal']):.3f}")
+    error = decision_error(offsets, detector["vrise_nominal"], BENCH_LOAD_CAPACITANCE + mim["reservoir"])
+    print(f"decision_error_pct = {error:.3f}")
     return 0
 
 
@@ -142,6 +177,9 @@ def main():
     clamp = blocks.clamp_iv(header, netlist, workdir)
     offsets = blocks.comparator_offset(header, netlist, workdir, corner_vout)
     detector = blocks.pgood_thresholds(header, netlist, workdir)
+    mim = blocks.mim_capacitance(header, workdir)
+    flying = mim["flying"]
+    output_capacitance = BENCH_LOAD_CAPACITANCE + mim["reservoir"]
     parasitic = extracted_parasitic(netlist)
     agreement_run = drive.figures(drive.AGREEMENT, drive.run(drive.AGREEMENT, "agree", False, header,
                                                              netlist, workdir), rise=True)
@@ -150,7 +188,10 @@ def main():
     print(f"block_cpu_s = {cpu_seconds() - started:.1f}")
     print(f"offset_max_mv = {offsets['offset_max_mv']:.2f}")
     print(f"offset_min_mv = {offsets['offset_min_mv']:.2f}")
-    print(f"decision_error_pct = {decision_error(offsets, detector['vrise_nominal']):.3f}")
+    print(f"decision_error_pct = "
+          f"{decision_error(offsets, detector['vrise_nominal'], output_capacitance):.3f}")
+    print(f"flying_pf = {flying * 1e12:.3f}")
+    print(f"reservoir_pf = {mim['reservoir'] * 1e12:.3f}")
     for name, segment in {**agreement_run, **schedule}.items():
         print(f"{name}_vout_v = {segment['vout']:.4f}")
         print(f"{name}_amp_mv = {segment['amplitude'] * 1e3:.1f}")
@@ -159,13 +200,30 @@ def main():
             print(f"{name}_tau_us = {segment['tau'] * 1e6:.1f}")
 
     vfold = (clamp["v_10u"] - clamp["v_1u"]) / np.log(10)
-    base = dict(diodes, cfly=FLYING, cpar=parasitic, vclamp=clamp["v_1u"], vfold=vfold, ratio=RATIO_A)
+    base = dict(diodes, cfly=flying, cpar=parasitic, vclamp=clamp["v_1u"], vfold=vfold, ratio=RATIO_A)
     drive_at, _ = amplitude_table(schedule)
 
-    def point(stages, vin, load, clamp_on):
+    # the VOUT blocks' own current per state against VOUT, a term of the model: the core's
+    # measured current at 0.9, 1.4 and 1.95 V, falling to the other blocks' alone at 0 V and
+    # held above 1.95 V
+    currents = fsm_current.measure(workdir, header, netlist)
+    fsm_current.print_currents(currents)
+    own_levels = fsm_current.LEVELS
+    own = {state: dict(own_v1=own_levels[0], own_v2=own_levels[1], own_v3=own_levels[2],
+                       own_i0=OTHER_BLOCKS,
+                       **{f"own_i{k + 1}": OTHER_BLOCKS + currents[(state, level)]
+                          for k, level in enumerate(own_levels)})
+           for state in fsm_current.STATES}
+
+    def own_at(state, vout):
+        table = own[state]
+        return float(np.interp(vout, [0.0] + list(own_levels),
+                               [table[f"own_i{k}"] for k in range(4)]))
+
+    def point(stages, vin, load, clamp_on, state=None):
         amplitude, frequency = drive_at(stages, vin)
         return dict(base, vin=vin, vp=amplitude, freq=frequency, stages=stages,
-                    clamp=1 if clamp_on else 0, load=load)
+                    clamp=1 if clamp_on else 0, load=load, **(own[state] if state else {}))
 
     # agreement: clamp off against pump_drive's conditions, and clamp on against the
     # clamped schedule's 13 stages at 200 mV
@@ -195,7 +253,7 @@ def main():
     scan = np.round(np.arange(0.10, 0.3001, THRESHOLD_SWEEP), 4)
     sweep_vins = set()
     for load in (LOAD_GRID[0], LOAD_GRID[-1]):
-        levels = operating_points([point(13, vin, load + IDLE_CURRENT, True) for vin in scan],
+        levels = operating_points([point(13, vin, load, True, "idle") for vin in scan],
                                   temp, workdir, f"threshold_{load:.0e}", osdi)
         above = [vin for vin, level in zip(scan, levels) if level > vrise]
         crossing = above[0] if above else VIN_RANGE[1]
@@ -208,8 +266,8 @@ def main():
     # tap-versus-load sweep, calibrating and idle
     requests = []
     for vin, load in grid:
-        for current in (CALIBRATING_CURRENT, IDLE_CURRENT):
-            requests += [point(stages, vin, load + current, True) for stages in TAPS]
+        for state in fsm_current.STATES:
+            requests += [point(stages, vin, load, True, state) for stages in TAPS]
     levels = np.array(operating_points(requests, temp, workdir, "sweep", osdi)).reshape(len(grid), 2, 4)
 
     # The pump's time response per tap is the Elmore delay of its RC ladder, 1/(f C) a stage
@@ -219,8 +277,8 @@ def main():
     tau = []
     for stages in TAPS:
         frequency = schedule[f"n{stages}_v150"]["frequency"]
-        resistance = 1 / (frequency * FLYING)
-        tau.append(resistance * FLYING * stages * (stages + 1) / 2 + stages * resistance * OUTPUT_CAPACITANCE)
+        resistance = 1 / (frequency * flying)
+        tau.append(resistance * flying * stages * (stages + 1) / 2 + stages * resistance * output_capacitance)
         print(f"tau_{stages}_us = {tau[-1] * 1e6:.1f}")
     offset = max(abs(offsets["offset_max_mv"]), abs(offsets["offset_min_mv"])) * 1e-3 / RATIO_A
 
@@ -228,8 +286,9 @@ def main():
     for index, (vin, load) in enumerate(grid):
         calibrating, idle = levels[index]
         # the output diode passes the load and the clamp's current once a cycle
-        total = load + CALIBRATING_CURRENT + 1e-6 * np.exp((max(calibrating) - base["vclamp"]) / vfold)
-        swing = total / (drive_at(13, vin)[1] * OUTPUT_CAPACITANCE)
+        total = (load + own_at("calibrating", max(calibrating))
+                 + 1e-6 * np.exp((max(calibrating) - base["vclamp"]) / vfold))
+        swing = total / (drive_at(13, vin)[1] * output_capacitance)
         residual = swing / np.sqrt(1 + (2 * np.pi * 4e6 * SENSE_FILTER) ** 2)
         for pgood, (rise, fall) in detectors.items():
             if idle[3] <= rise:
@@ -244,10 +303,10 @@ def main():
                     "vout_idle": [float(x) for x in idle], "tau": [x * 1e9 for x in tau]}
     results = search.run(cases, workdir)
 
-    with open(workdir / "fsm_table.txt", "w") as table:
-        for vin, load, idle in points.values():
-            table.write(" ".join(f"{x:.4f}" for x in idle) + f" {int(np.argmax(idle))}"
-                        f" {vin:.3f} {load:.2e}\n")
+    rows = [" ".join(f"{x:.4f}" for x in idle) + f" {int(np.argmax(idle))} {vin:.3f} {load:.2e}"
+            for vin, load, idle in points.values()]
+    (workdir / "fsm_table.txt").write_text("\n".join(rows) + "\n")
+    table_check(rows, ROOT / f"rtl/cal_table_{os.environ['SIGNOFF_CORNER']}.txt")
     with open(workdir / "model_curves.csv", "w") as curves:
         curves.write("vin_v,load_a,state," + ",".join(f"vout_{n}_v" for n in TAPS) + "\n")
         for (vin, load), (calibrating, idle) in zip(grid, levels):

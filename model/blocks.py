@@ -349,3 +349,27 @@ def pgood_thresholds(header, netlist, workdir, seeds=range(1, 21)):
         raise RuntimeError("detector threshold is the same at every seed, so mismatch is off")
     return {"vrise_nominal": vrise_nominal, "vfall_nominal": vfall_nominal,
             "vrise": rises, "vfall": falls}
+
+
+MIM_DECK = """block mim: the pump's flying and reservoir capacitors at the corner
+.include {header}
+vfly fly 0 dc 0 ac 1
+xfly fly 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+vres res 0 dc 0 ac 1
+xres res 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let flying = mag(i(vfly)) / (2 * pi * 1e6)
+let reservoir = mag(i(vres)) / (2 * pi * 1e6)
+echo "flying = $&flying"
+echo "reservoir = $&reservoir"
+.endc
+.end
+"""
+
+
+def mim_capacitance(header, workdir):
+    """The pump's 70 x 70 um flying and 32 x 32 um reservoir MIM capacitors at the corner, in F."""
+    log = ngspice(MIM_DECK.format(header=header), workdir, "block_mim")
+    return figures(log, ["flying", "reservoir"], "block_mim")

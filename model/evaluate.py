@@ -40,7 +40,7 @@ def operating_points(points, temp, workdir, name, osdi):
     """VOUT of the model at each point.
 
     A point is a dict of model parameters plus 'load' (A), the current that the
-    bench draws from VOUT besides the clamp term. Each point is its own circuit, solved
+    bench draws from VOUT besides the model's own-current and clamp terms. Each point is its own circuit, solved
     alone, because one stiff point stops a joint operating point of them all.
     """
     if not Path(osdi).exists():

@@ -61,6 +61,16 @@ module rigstart_pump(vout, vss, sense);
   parameter real vclamp = 1.8;
   parameter real vfold = 0.03 from (0:inf);
 
+  // the VOUT blocks' own current against VOUT, piecewise linear through four points and
+  // held above the last (the FSM core as measured at the corner, and the other blocks)
+  parameter real own_v1 = 0.9;
+  parameter real own_v2 = 1.4;
+  parameter real own_v3 = 1.95;
+  parameter real own_i0 = 0 from [0:inf);
+  parameter real own_i1 = 0 from [0:inf);
+  parameter real own_i2 = 0 from [0:inf);
+  parameter real own_i3 = 0 from [0:inf);
+
   // comparator offset at its input and the sampler's ratio, for the sensed VOUT
   parameter real offset = 0;
   parameter real ratio = 0.5 from (0:inf);
@@ -92,6 +102,23 @@ module rigstart_pump(vout, vss, sense);
   endfunction
 
   // ln I0(x) for x >= 0, polynomial swing_lower 3.75 and asymptotic swing_upper
+  analog function real own_current;
+    input v;
+    real v;
+    begin
+      if (v <= 0.0)
+        own_current = own_i0;
+      else if (v < own_v1)
+        own_current = own_i0 + (own_i1 - own_i0) * v / own_v1;
+      else if (v < own_v2)
+        own_current = own_i1 + (own_i2 - own_i1) * (v - own_v1) / (own_v2 - own_v1);
+      else if (v < own_v3)
+        own_current = own_i2 + (own_i3 - own_i2) * (v - own_v2) / (own_v3 - own_v2);
+      else
+        own_current = own_i3;
+    end
+  endfunction
+
   analog function real ln_bessel_i0;
     input x;
     real x, t, poly;
@@ -117,13 +144,13 @@ module rigstart_pump(vout, vss, sense);
     load = max(-I(pump), 0.0);
     first = 14 - stages;
 
-    // VOUT where the pump's output equation meets the load and the clamp's current,
+    // VOUT where the pump's output equation meets the load, the blocks' own current and the clamp's,
     // found by bisection, since the clamp's steep I-V stalls Newton's method on the pair
     low = -10.0;
     high = 10.0 * (1 + stages);
     for (step = 0; step < 60; step = step + 1) begin
       vout_trial = 0.5 * (low + high);
-      current = load + clamp * 1e-6 * exp(min((vout_trial - vclamp) / vfold, 80.0));
+      current = load + own_current(vout_trial) + clamp * 1e-6 * exp(min((vout_trial - vclamp) / vfold, 80.0));
       level = vin;
       swing_lower = 0.0;
 

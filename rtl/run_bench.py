@@ -32,7 +32,7 @@ def run(settle_clocks=None, tables=None):
         simulate = ["vvp", "-n", str(image)]
         if tables is not None:
             # the bench reads numbers only, so the table's comment lines stay here
-            rows = [line for line in Path(tables).read_text().splitlines()
+            rows = [line for table in tables for line in Path(table).read_text().splitlines()
                     if line.strip() and not line.startswith("#")]
             cases = Path(workdir) / "tables.txt"
             cases.write_text("\n".join(rows) + "\n")
@@ -47,8 +47,8 @@ def run(settle_clocks=None, tables=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--settle-clocks", type=int)
-    parser.add_argument("--tables", type=Path,
-                        help="cases file, one a line: VOUT at 7, 9, 11 and 13 stages, the best TAP, VIN and load")
+    parser.add_argument("--tables", type=Path, nargs="+",
+                        help="cases files, one case a line: VOUT at 7, 9, 11 and 13 stages, the best TAP, VIN and load")
     parser.add_argument("--verbose", action="store_true")
     args = parser.parse_args()
     try:

@@ -23,7 +23,7 @@ def test_bench_reports_lock_below_optimum(tmp_path):
     # the climb stops at 13 stages, while 7 stages would give 10 % more
     cases = tmp_path / "cases.txt"
     cases.write_text("1.60 1.30 1.40 1.45 0 0.150 1.00e-07\n")
-    failures, _ = run_bench.run(8, cases)
+    failures, _ = run_bench.run(8, [cases])
     assert failures > 0
 
 

@@ -90,3 +90,22 @@ def test_search_decision_error_moves_a_close_lock(tmp_path):
     results = search.run({"plain": case(close, close), "against": case(close, close, error=-0.02)}, tmp_path)
     assert results["plain"][0] == 1
     assert results["against"][0] == 2
+
+
+def test_table_check_counts_unmatched_points_and_drift(tmp_path, capsys):
+    committed = tmp_path / "cal_table_tt.txt"
+    committed.write_text("# heading\n1.0000 1.2000 1.4000 1.5000 3 0.150 1.00e-07\n"
+                         "1.0000 1.2000 1.4000 1.5000 3 0.180 1.00e-07\n")
+    fresh = ["1.0000 1.2000 1.4030 1.5000 3 0.150 1.00e-07",
+             "1.0000 1.2000 1.4000 1.5000 3 0.210 1.00e-07"]
+    bench.table_check(fresh, committed)
+    out = capsys.readouterr().out
+    assert "fsm_table_unmatched = 2" in out
+    assert "fsm_table_drift_mv = 3.0" in out
+
+
+def test_table_check_prints_no_drift_without_a_table(tmp_path, capsys):
+    bench.table_check(["1.0000 1.2000 1.4000 1.5000 3 0.150 1.00e-07"], tmp_path / "missing.txt")
+    out = capsys.readouterr().out
+    assert "fsm_table_unmatched = 1" in out
+    assert "fsm_table_drift_mv" not in out
