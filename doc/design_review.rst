@@ -393,12 +393,12 @@ The model's plan changed while it was built: a swing loss from the diodes' zero-
    * - M1
      - The FSM's calibrating current steps VOUT down by the 13-stage output resistance times 0.4 uA at PGOOD's rise, more than the hysteresis, so PGOOD cycles in a strip of 1 to 4 mV of VIN that a 30 mV grid can miss.
      - blocker
-     - None yet. The search already finds such points at tt (150 mV and 2 uA, about 195 mV and 5 uA) and ff_hot (150 mV with 0.3 and 0.6 uA, 195 mV with 5 uA), where no tap locks. The grid has 5 mV steps across the crossing only at 0.1 and 5 uA, and no bisection of the crossing at every load.
-     - Rows ``calibration`` and ``model_pgood_falls`` (own), both open in ``signoff/pending``; pending ``model_crossing_grid``. A co-simulated system run at one of the failing points (ff_hot, 150 mV, 0.3 uA, no load step, ``signoff sim`` on b17c0ef) had no PGOOD fall and locked 13 stages at 1.723 V, so the model is pessimistic there.
+     - The search draws the FSM's current as measured at the corner (M6) and the kit's MIM at the corner; on 85fe18e it found such points at tt (150 mV and 2 uA, about 195 mV and 5 uA) and ff_hot (150 mV with 0.3 and 0.6 uA, 195 mV with 5 uA), and with both changes (``signoff sim`` at every corner on 206fdef's tree) only at ff_hot, 150 mV with 0.3 uA and 230 mV with 5 uA. There the model's 13-stage VOUT falls off a fold that the extracted pump does not have (design note "Pump model: the knee at ff_hot", three recorded attempts). The grid has 5 mV steps across the crossing only at 0.1 and 5 uA, and no bisection of the crossing at every load.
+     - Rows ``calibration`` (98.12 / 99.05 / 0 %) and ``model_pgood_falls`` (0 / 0 / 2, own), both open in ``signoff/pending``; pending ``model_crossing_grid``. A co-simulated system run at the first ff_hot point (150 mV, 0.3 uA, no load step, ``signoff sim`` on b17c0ef) had no PGOOD fall and locked 13 stages at 1.723 V, so the model is pessimistic there.
    * - M2
      - The exponential diode fitted near 1 nA/um is optimistic where the conduction pulses reach moderate inversion at 5 uA, by an estimated 0.25 to 1 V on 13 stages.
      - major
-     - None yet. The fit window and the Bessel form are kept; the floor and the swing loss act at the other end.
+     - None kept. The fit window and the Bessel form stay; fits at 10 and 100 nA/um and from the sweep's points were tried against the extracted pump at ff_hot and 150 mV and moved the model further from it (design note "Pump model: the knee at ff_hot").
      - Pending ``model_diode_peak``.
    * - M3
      - Agreement is judged at 9.7 V with the clamp off, far from where the search decides, while the printed errors on 9 and 7 stages at 150 mV reach -21 % and -75 % at tt.
@@ -408,7 +408,7 @@ The model's plan changed while it was built: a swing loss from the diodes' zero-
    * - M4
      - The Elmore time constant leaves out the diodes' incremental resistance (the unclamped rise measured 135 us at tt), the search starts settled instead of from the ramp, and a tap change shares charge.
      - major
-     - None yet. The system bench's whole-circuit calibration, co-simulated from zero charge, stands beside the search at the nominal point and the ends of the range.
+     - None yet. The system bench's whole-circuit calibration, co-simulated from zero charge, stands beside the search at the nominal point and the ends of the range. Under an ideal clock at ff_hot, 150 mV and 1 uA the extracted pump settles with a time constant of about 250 to 300 us against the search's 63 us (``make knee``).
      - Pending ``model_time_response``.
    * - M5
      - Ripple at 5 uA exceeds the hysteresis, and the search applies both thresholds to VOUT less half the ripple.
@@ -418,8 +418,8 @@ The model's plan changed while it was built: a swing loss from the diodes' zero-
    * - M6
      - The search takes the FSM's currents at their budgets (0.5 and 0.1 uA) instead of measured values, and each 0.1 uA moves the 13-stage VOUT by 60 mV or more.
      - major
-     - None yet. ``fsm_current`` measures 0.13 to 0.36 uA calibrating in the system bench, which the model bench does not take.
-     - Pending under ``calibration``.
+     - The model bench measures the FSM core's current at the corner with the system bench's short run (``fsm_current``, 0.12 to 0.36 uA calibrating and 0.02 to 0.06 uA idle from 0.9 to 1.95 V) and the model draws it as a term of VOUT, with 0.15 uA for the detector, comparator and sampler.
+     - Model bench, ``fsm_calibrating_ua_at_*`` and ``fsm_idle_ua_at_*``; rows ``calibration`` and ``model_pgood_falls``.
    * - M7
      - The worst of 20 seeds is about 2.2 sigma, the monitor row divides by the nominal rise, and a step must gain more than the margin and the error before it is taken.
      - minor
@@ -428,8 +428,8 @@ The model's plan changed while it was built: a swing loss from the diodes' zero-
    * - M8
      - Points where PGOOD never rises must be excluded, the reference must be the best tap, and the FSM bench's table is made at tt only.
      - minor
-     - Points where the 13-stage VOUT in reset stays below the pair's rising threshold are left out, and the reference is the highest settled VOUT over the four taps. The table is made at tt by ``make fsm-table``.
-     - ``tests/test_model.py``; pending ``fsm_table_corners``.
+     - Points where the 13-stage VOUT in reset stays below the pair's rising threshold are left out, and the reference is the highest settled VOUT over the four taps. ``make fsm-table`` makes a table at every corner (rtl/cal_table_CORNER.txt), the fsm bench runs all three, and the model bench compares its own points with the committed table of its corner.
+     - ``tests/test_model.py``; rows ``fsm_table_unmatched`` and ``fsm_table_drift`` (own); ``fsm_bench``.
 
 CPU
 ---
@@ -480,10 +480,10 @@ The CI run of 517ab68 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash
      - 0.8
      - 143 s of user time for the three corners, ``signoff sim`` on 8f55b06
    * - model (budget 8)
-     - 5.2
-     - 5.4
-     - 5.7
-     - its own ``model_cpu_s`` figure (the bench and every simulator it waited for) in the CI run of c348862 (313 / 325 / 340 s)
+     - 7.3
+     - 7.1
+     - 7.0
+     - its own ``model_cpu_s`` figure (the bench and every simulator it waited for) in ``signoff sim`` at every corner on 206fdef's tree, run side by side (436 / 428 / 419 s); the FSM current run added about 1.7 CPU-minutes a corner
    * - model_monitor
      - 0.3
      - 0.3
