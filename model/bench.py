@@ -52,6 +52,8 @@ VIN_GRID = [0.15, 0.18, 0.21, 0.24, 0.27, 0.30]
 LOAD_GRID = [0.1e-6, 0.3e-6, 0.6e-6, 1e-6, 2e-6, 3.5e-6, 5e-6]
 THRESHOLD_SWEEP = 0.005
 THRESHOLD_SPAN = 0.025
+# bisection steps of the crossing at every load: 150 mV over 2^9 is 0.3 mV
+CROSSING_STEPS = 9
 VIN_RANGE = (0.15, 0.30)
 
 
@@ -132,13 +134,20 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
+def worst_offset(offsets):
+    """The comparator's worst offset in V at its input: the larger of the worst of the seeds
+    and their mean's magnitude plus 3 sigma (design review M7)."""
+    values = np.array(offsets["offsets_mv"]) * 1e-3
+    return max(np.max(np.abs(values)), abs(values.mean()) + 3 * values.std(ddof=1))
+
+
 def decision_error(offsets, vrise, output_capacitance):
     """The monitor's worst decision error as a share of VOUT at PGOOD's rise, in %.
 
     The comparator's worst offset is referred to VOUT through divider A, and the ripple
     left after the sense filter is taken at the heaviest load while calibrating.
     """
-    offset = max(abs(offsets["offset_max_mv"]), abs(offsets["offset_min_mv"])) * 1e-3 / RATIO_A
+    offset = worst_offset(offsets) / RATIO_A
     swing = (LOAD_GRID[-1] + CALIBRATING_CURRENT) / (2e6 * output_capacitance)
     residual = swing / np.sqrt(1 + (2 * np.pi * 4e6 * SENSE_FILTER) ** 2)
     return 100 * (offset + residual) / vrise
@@ -261,6 +270,33 @@ def main():
             if VIN_RANGE[0] - 1e-6 <= vin <= VIN_RANGE[1] + 1e-6:
                 sweep_vins.add((round(float(vin), 4), load))
         print(f"pgood_vin_{load * 1e6:.1f}u_mv = {crossing * 1e3:.0f}")
+
+    # At every load and for each detector pair, the VIN where the 13-stage VOUT in reset
+    # crosses the pair's rise, found by bisection to 0.3 mV, and the search point just above
+    # it, where the FSM's current step at PGOOD's rise meets the least margin (review M1)
+    brackets = {}
+    ends = [(name, load) for name in detectors for load in LOAD_GRID]
+    for vin_end in VIN_RANGE:
+        levels = operating_points([point(13, vin_end, load, True, "idle") for _, load in ends],
+                                  temp, workdir, f"crossing_{vin_end * 1e3:.0f}", osdi)
+        for key, level in zip(ends, levels):
+            brackets.setdefault(key, []).append(level > detectors[key[0]][0])
+    brackets = {key: [VIN_RANGE[0], VIN_RANGE[1]] for key, above in brackets.items()
+                if above == [False, True]}
+    for iteration in range(CROSSING_STEPS):
+        keys = list(brackets)
+        if not keys:
+            break
+        middles = [0.5 * sum(brackets[key]) for key in keys]
+        levels = operating_points([point(13, vin, key[1], True, "idle") for key, vin in zip(keys, middles)],
+                                  temp, workdir, f"crossing_{iteration}", osdi)
+        for key, vin, level in zip(keys, middles, levels):
+            brackets[key][1 if level > detectors[key[0]][0] else 0] = vin
+    for (name, load), (_, above) in sorted(brackets.items()):
+        # rounded up to 0.1 mV, so the point stays above the crossing
+        sweep_vins.add((float(np.ceil(above * 1e4) / 1e4), load))
+        print(f"crossing_{name}_{load * 1e6:.1f}u_mv = {above * 1e3:.1f}")
+    print(f"crossing_points = {len(brackets)}")
     grid = sorted({(vin, load) for vin in VIN_GRID for load in LOAD_GRID} | sweep_vins)
 
     # tap-versus-load sweep, calibrating and idle
@@ -280,7 +316,8 @@ def main():
         resistance = 1 / (frequency * flying)
         tau.append(resistance * flying * stages * (stages + 1) / 2 + stages * resistance * output_capacitance)
         print(f"tau_{stages}_us = {tau[-1] * 1e6:.1f}")
-    offset = max(abs(offsets["offset_max_mv"]), abs(offsets["offset_min_mv"])) * 1e-3 / RATIO_A
+    offset = worst_offset(offsets) / RATIO_A
+    print(f"offset_3sigma_mv = {worst_offset(offsets) * 1e3:.2f}")
 
     cases, points = {}, {}
     for index, (vin, load) in enumerate(grid):
@@ -303,7 +340,7 @@ def main():
                     "vout_idle": [float(x) for x in idle], "tau": [x * 1e9 for x in tau]}
     results = search.run(cases, workdir)
 
-    rows = [" ".join(f"{x:.4f}" for x in idle) + f" {int(np.argmax(idle))} {vin:.3f} {load:.2e}"
+    rows = [" ".join(f"{x:.4f}" for x in idle) + f" {int(np.argmax(idle))} {vin:.4f} {load:.2e}"
             for vin, load, idle in points.values()]
     (workdir / "fsm_table.txt").write_text("\n".join(rows) + "\n")
     table_check(rows, ROOT / f"rtl/cal_table_{os.environ['SIGNOFF_CORNER']}.txt")
@@ -311,7 +348,7 @@ def main():
         curves.write("vin_v,load_a,state," + ",".join(f"vout_{n}_v" for n in TAPS) + "\n")
         for (vin, load), (calibrating, idle) in zip(grid, levels):
             for state, values in (("calibrating", calibrating), ("idle", idle)):
-                curves.write(f"{vin:.3f},{load:.3e},{state}," + ",".join(f"{x:.4f}" for x in values) + "\n")
+                curves.write(f"{vin:.4f},{load:.3e},{state}," + ",".join(f"{x:.4f}" for x in values) + "\n")
 
     worst, worst_name, fall_points, unlocked, locked_worst = 200.0, "", set(), 0, 200.0
     for name, (tap, clocks, falls, lowest) in results.items():

@@ -109,3 +109,12 @@ def test_table_check_prints_no_drift_without_a_table(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "fsm_table_unmatched = 1" in out
     assert "fsm_table_drift_mv" not in out
+
+
+def test_worst_offset_takes_three_sigma_beyond_the_worst_seed():
+    # a spread of seeds whose worst lies inside mean + 3 sigma
+    offsets = {"offsets_mv": [-1.0, 1.0, -1.0, 1.0, 0.5, -0.5]}
+    sigma = np.std(np.array(offsets["offsets_mv"]) * 1e-3, ddof=1)
+    assert bench.worst_offset(offsets) == pytest.approx(3 * sigma)
+    # one seed far out stands
+    assert bench.worst_offset({"offsets_mv": [0.0] * 19 + [9.0]}) == pytest.approx(9e-3)

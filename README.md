@@ -86,11 +86,11 @@ The pump's layout is written to `build/gds/pump.gds`, and its picture with area 
     make layout
     make layout-plot
 
-The pump model's bench at tt (block simulations, agreement with the extracted pump, the tap-versus-load sweep and the calibration search with the FSM's RTL in Icarus) runs with
+The pump model's bench at every corner (block simulations, agreement with the extracted pump, the tap-versus-load sweep and the calibration search with the FSM's RTL in Icarus), each in build/model/CORNER, runs with
 
     make model
 
-and the FSM bench's table is made from it with `make fsm-table`. The FSM's OpenROAD flow runs in build/flow with
+and the FSM bench's tables, one a corner (rtl/cal_table_CORNER.txt), are made from it with `make fsm-table`; the model bench in CI compares its points with the committed table of its corner. `make knee` runs the extracted pump under an ideal clock at ff_hot, 150 mV and 1 uA (design note "Pump model: the knee at ff_hot"). The FSM's OpenROAD flow runs in build/flow with
 
     make flow
 
