@@ -394,7 +394,7 @@ The model's plan changed while it was built: a swing loss from the diodes' zero-
      - The FSM's calibrating current steps VOUT down by the 13-stage output resistance times 0.4 uA at PGOOD's rise, more than the hysteresis, so PGOOD cycles in a strip of 1 to 4 mV of VIN that a 30 mV grid can miss.
      - blocker
      - The search draws the FSM's current as measured at the corner (M6) and the kit's MIM at the corner; on 85fe18e it found such points at tt (150 mV and 2 uA, about 195 mV and 5 uA) and ff_hot (150 mV with 0.3 and 0.6 uA, 195 mV with 5 uA), and with both changes (``signoff sim`` at every corner on 206fdef's tree) only at ff_hot, 150 mV with 0.3 uA and 230 mV with 5 uA, where the model's 13-stage VOUT falls off a fold that the extracted pump does not have (design note "Pump model: the knee at ff_hot", three recorded attempts). The search now also bisects, at every load and for each detector pair, the VIN where the 13-stage VOUT in reset crosses the pair's rise (to 0.3 mV) and adds the point just above it; this found strips at tt too, within 1 mV above the crossing at 3.5 and 5 uA, where the FSM's current step, a trial's excursion to the abort step and half the ripple reach the fall.
-     - Rows ``calibration`` (0 / 99.05 / 0 %) and ``model_pgood_falls`` (4 / 0 / 7, own), both open in ``signoff/pending``; model bench, ``crossing_*`` figures. A co-simulated system run at the first ff_hot point (150 mV, 0.3 uA, no load step, ``signoff sim`` on b17c0ef) had no PGOOD fall and locked 13 stages at 1.723 V, so the model is pessimistic there.
+     - Rows ``calibration`` (0 / 99.05 / 0 %) and ``model_pgood_falls`` (4 / 0 / 7, own), both open in ``signoff/pending``; model bench, ``crossing_*`` figures. Co-simulated system runs at two of the ff_hot points (150 mV with 0.3 uA, ``signoff sim`` on b17c0ef, and 230 mV with 5 uA, ``signoff sim`` on 206fdef, no load step) had no PGOOD fall and locked 13 stages at 1.723 and 1.757 V, so the model is pessimistic there.
    * - M2
      - The exponential diode fitted near 1 nA/um is optimistic where the conduction pulses reach moderate inversion at 5 uA, by an estimated 0.25 to 1 V on 13 stages.
      - major
