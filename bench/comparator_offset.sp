@@ -6,6 +6,11 @@ comparator offset by bisection of the differential input
 .param vcm={0.5*vout}
 .param unused={vdd}
 
+* near the offset the latch resolves on the solver's error, so at the default reltol the decision
+* followed the 1 ns step and moved the ff_hot offset by 2 mV. reltol=1e-5 makes it independent of
+* the step, and the 10 ns step limit lets the step grow once the latch has decided.
+.option reltol=1e-5
+
 * supply with the VOUT load
 vsupply supply 0 {vout}
 rsupply supply vrail 100
@@ -36,7 +41,7 @@ repeat 16
   let middle = (low + high) / 2
   alterparam vd = $&middle
   reset
-  tran 1n 1.9u
+  tran 1n 1.9u 0 10n
   meas tran decided find v(out) at=1.85u
   meas tran xnode find v(xdut.x) at=1.85u
   meas tran ynode find v(xdut.y) at=1.85u

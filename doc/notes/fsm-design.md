@@ -39,7 +39,7 @@ Divider A holds the reference sample for the whole trial. Divider B has two rati
 | MARGIN low, B tracks VOUT | 2.8 to 3.5 % above | early checks during the trial | trial not yet a step below the reference |
 | MARGIN high, B held | 1.2 to 1.35 % below | final compare at the end of the trial | trial above the reference by the margin |
 
-The ratios come from a DC run of the sampler and comparator at 1.5 V at tt, ss_cold and ff_hot (hand runs, schematic). The margin covers the comparator's worst offset over 20 seeds at every corner (5.1 mV at ff_hot, `signoff sim signoff/rigstart.toml comparator_offset --samples 20`, schematic), which is 0.9 % of HA at VOUT = 0.9 V, and the ripple left after the sense filter (1.3 mV on HB at 125 mV of ripple, tt). A trial that the clamp holds level with the reference is therefore rejected, and the longer pump is kept.
+The ratios come from a DC run of the sampler and comparator at 1.5 V at tt, ss_cold and ff_hot (hand runs, schematic). The margin covers the comparator's worst offset over 20 seeds at every corner (4.2 mV at ss_cold, `signoff sim signoff/rigstart.toml comparator_offset --samples 20` on the step-independent deck, schematic; design note "Comparator offset bench: the decision followed the time step"), which is 0.7 % of HA at VOUT = 0.9 V, and the ripple left after the sense filter (1.3 mV on HB at 125 mV of ripple, tt). A trial that the clamp holds level with the reference is therefore rejected, and the longer pump is kept.
 
 B tracks VOUT through the sense filter from the clear of sample A until the final compare. B is cleared twice a trial: with A in sample A (both switches high with RST), and alone with MARGIN at the start of sample B. MARGIN's switch is also closed by B's clear, so the margin capacitor's floating plate is discharged at every clear and moves no charge onto HB when MARGIN changes.
 
