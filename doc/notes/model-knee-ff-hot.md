@@ -41,8 +41,11 @@ With the measured FSM current and the kit's MIM at the corner together, the mode
 
 The search then took review finding M1's bisection: at every load and for each detector pair, the VIN where the 13-stage VOUT in reset crosses the pair's rise, to 0.3 mV, with the point just above it, and the comparator's offset as the larger of the worst seed and 3 sigma (M7). With these (signoff sim at every corner on the tree of d36e9b0) the rows read calibration 0 / 99.05 / 0 % and model_pgood_falls 4 / 0 / 7. The four points at tt lie within 1 mV above the crossing at 3.5 and 5 uA: there the 13-stage VOUT stands 8 to 83 mV above the pair's rise in reset, the FSM's measured current takes 0.11 to 0.35 V off it, and a trial's excursion towards the abort step (the search moves VOUT with the Elmore delay, faster than the pump near its knee) with half the ripple reaches the fall. At ff_hot the crossing points at 0.6, 1, 2, 3.5 and 5 uA join the two above, all on the model's fold.
 
-A second whole-circuit run at one of the ff_hot points, 230 mV with 5 uA (system bench, co-simulated, no load step, signoff sim on 206fdef, build/cross/ff_hot_230_5u), had no PGOOD fall and locked 13 stages at 1.757 V after 847 us, 100.59 % of its best window, with the clamp taking 3.86 uA of the pump's current; the model put 13 stages there at 1.691 V in reset and 0.812 V calibrating. Both transistor cross-checks at ff_hot show the model's falls there to be its own.
-The search's falls at ff_hot are the model's fold, not the pump's: the extracted pump declines smoothly from 1.73 V (clamped) at 0.3 uA to 1.48 V at 1 uA, and the whole-circuit run at ff_hot, 150 mV and 0.3 uA (system bench, signoff sim on b17c0ef) locked 13 stages without a fall. The fall at tt, 190 mV and 5 uA, lies where the transistor pump has a steep knee of its own (1.59 V at 3 uA and 0.99 V at 3.5 uA on 13 stages at 150 mV with the oscillator, hand runs of the knee deck on the CI run's folder, not settled to better than 20 mV), so a strip of cycling there is not ruled out for the product either. The calibration and model_pgood_falls rows stay pending with these three attempts; a model that reproduces the knee needs the node waveforms of a transient, not a steady-state equation, and none was built.
+At ff_hot the search's falls are the model's fold, not the pump's. Under the ideal clock the extracted pump holds 1.48 V at 1 uA (above), and two whole-circuit runs at points where the model cycles locked 13 stages without a fall (system bench, co-simulated, no load step): 150 mV with 0.3 uA (signoff sim on b17c0ef, 1.723 V) and 230 mV with 5 uA (signoff sim on 206fdef, build/cross/ff_hot_230_5u, 1.757 V after 847 us, 100.59 % of its best window, with the clamp taking 3.86 uA of the pump's current), where the model put 13 stages at 1.691 V in reset and 0.812 V calibrating.
+
+The falls at tt (3.5 and 5 uA, 169 to 192 mV) lie where the transistor pump has a steep knee of its own: with the oscillator and the clamp, 13 stages at 150 mV read 1.59 V at 3 uA and 0.99 V at 3.5 uA (hand runs of a copy of the model bench's schedule deck with stepped loads on the folder of the CI run of 78fcc05, 100 us a step, not settled to better than 20 mV). A strip of cycling there is not ruled out for the product either.
+
+The calibration and model_pgood_falls rows stay pending with these three attempts. A model that reproduces the knee needs the node waveforms of a transient, not a steady-state equation, and none was built.
 
 ## The flying capacitors' value
 The model took 10 pF for every flying capacitor and 2 pF for the reservoir at every corner. The kit's MIM is 2.0 fF/um2 with a corner term of 0.22 fF/um2, so the 70 x 70 um capacitor is 9.84 pF at tt, 11.00 pF at ss_cold and 8.74 pF at ff_hot (an AC run of the kit's model in the model bench, block_mim). The model bench now takes both from that run.
