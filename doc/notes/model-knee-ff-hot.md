@@ -37,7 +37,7 @@ So with the true swings the ripple term counts the charge transfer twice, and th
 3. A scale on the conductance in the swing term, fitted per corner (same Python copy). No single scale fits the extracted pump at ff_hot and 150 mV: 1.48 V on 13 stages at 1 uA wants 0.68, 0.70 V on 11 stages (schedule) about 0.72 and 0.20 V on 9 stages about 0.5, and the model's VOUT jumps between its high and collapsed branches within 0.1 of scale, so every fit sits on a fold.
 
 ## Where this leaves the rows
-With the measured FSM current and the kit's MIM at the corner together, the model bench (signoff sim at every corner on the working tree of 6d12b2e with both changes, build/model/CORNER) reads calibration 98.12 / 99.05 / 0 % at tt / ss_cold / ff_hot and model_pgood_falls 0 / 0 / 2; the two points at ff_hot are 150 mV with 0.3 uA (13 stages at 1.681 V idle and 0.860 V calibrating) and 230 mV with 5 uA (1.691 and 0.812 V). Where the search locks, it locks at 98.12 / 99.05 / 100 % or more of the best tap. The fall at tt, 190 mV and 5 uA, of attempt 1 is gone, but it stood 15 mV above the lowest rise, so the crossing at tt stays close.
+With the measured FSM current and the kit's MIM at the corner together, the model bench (signoff sim at every corner on the tree of 206fdef) reads calibration 98.12 / 99.05 / 0 % at tt / ss_cold / ff_hot and model_pgood_falls 0 / 0 / 2; the two points at ff_hot are 150 mV with 0.3 uA (13 stages at 1.681 V idle and 0.860 V calibrating) and 230 mV with 5 uA (1.691 and 0.812 V). Where the search locks, it locks at 98.12 / 99.05 / 100 % or more of the best tap. The fall at tt, 190 mV and 5 uA, of attempt 1 is gone, but it stood 15 mV above the lowest rise, so the crossing at tt stays close.
 
 The search then took review finding M1's bisection: at every load and for each detector pair, the VIN where the 13-stage VOUT in reset crosses the pair's rise, to 0.3 mV, with the point just above it, and the comparator's offset as the larger of the worst seed and 3 sigma (M7). With these (signoff sim at every corner on the tree of d36e9b0) the rows read calibration 0 / 99.05 / 0 % and model_pgood_falls 4 / 0 / 7. The four points at tt lie within 1 mV above the crossing at 3.5 and 5 uA: there the 13-stage VOUT stands 8 to 83 mV above the pair's rise in reset, the FSM's measured current takes 0.11 to 0.35 V off it, and a trial's excursion towards the abort step (the search moves VOUT with the Elmore delay, faster than the pump near its knee) with half the ripple reaches the fall. At ff_hot the crossing points at 0.6, 1, 2, 3.5 and 5 uA join the two above, all on the model's fold.
 
