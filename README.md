@@ -44,18 +44,19 @@ The limits are the specification's. Rows marked (own) are the project's own. Eve
 | Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.912 V | 1.850 V | 1.903 V |
 | 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.00 mV | -0.05 mV | 0.22 mV |
 | Clamp loop phase margin (clamp_stability) | at least 45 deg | 89.5 deg | 86.6 deg | 92.1 deg |
-| Calibration: least locked VOUT against the best tap's, 150 to 300 mV, 0.1 to 5 uA (calibration; model) | at least 97 % | 0 % (missed) | 99.07 % | 0 % (missed) |
-| Search points where PGOOD falls while calibrating (own, model_pgood_falls; model) | at most 0 | 2 (missed) | 0 | 3 (missed) |
-| Model against the extracted pump, 13 stages, 200 mV, 1 uA, no clamp (model_agreement) | within 5 % | -3.76 % | -4.73 % | -2.76 % |
-| Model against the extracted pump with the clamp (own, model_agreement_clamp) | within 5 % | -0.10 % | -0.15 % | -0.26 % |
-| Monitor decision error against VOUT at PGOOD's rise (own, decision_error) | at most 1.2 % | 0.644 % | 0.670 % | 0.637 % |
+| Calibration: least locked VOUT against the best tap's, 150 to 300 mV, 0.1 to 5 uA (calibration; model) | at least 97 % | 0 % (missed) | 99.05 % | 0 % (missed) |
+| Search points where PGOOD falls while calibrating (own, model_pgood_falls; model) | at most 0 | 4 (missed) | 0 | 7 (missed) |
+| Model against the extracted pump, 13 stages, 200 mV, 1 uA, no clamp (model_agreement) | within 5 % | -3.83 % | -4.29 % | -3.49 % |
+| Model against the extracted pump with the clamp (own, model_agreement_clamp) | within 5 % | -0.11 % | -0.06 % | -0.58 % |
+| FSM bench's table against the model's points at the corner (own, fsm_table_unmatched, fsm_table_drift) | 0 points, at most 2 mV | 0, 0.0 mV | 0, 0.0 mV | 0, 0.0 mV |
+| Monitor decision error against VOUT at PGOOD's rise (own, decision_error) | at most 1.2 % | 0.806 % | 0.837 % | 0.826 % |
 | FSM netlist on transistors against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
 | Unknown FSM outputs after reset, Icarus (fsm_reset) | 0 | 0 | | |
 | FSM setup and hold slack, slow and fast Liberty, 5 % derate (fsm_setup_slack, fsm_hold_slack) | at least 0 ns | 7.801 ns, 0.150 ns | | |
 | FSM routing violations (fsm_route) and netlist equivalence (own, fsm_equivalence) | 0 | 0 and 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Wherever the model's search locks, the locked VOUT is 97.29 / 99.07 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (cal_ratio_locked_min_pct in the CI runs of c348862 and 78fcc05). The calibration row misses because at a few points near PGOOD's crossing at tt and ff_hot the model puts the pump on the knee where it collapses, and the FSM's calibrating current, taken at its budget, then pulls PGOOD low, so no tap locks there; a co-simulated whole-circuit run at one of those points locked with no fall (design review, section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
+Wherever the model's search locks, the locked VOUT is 98.12 / 99.05 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (cal_ratio_locked_min_pct). The calibration row misses because the search, which bisects PGOOD's crossing at every load and draws the FSM's current as measured at the corner, finds points where PGOOD cycles and no tap locks: at tt four points within 1 mV above the crossing at 3.5 and 5 uA, and at ff_hot seven points where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Two co-simulated whole-circuit runs at ff_hot points locked with no fall (design note "Pump model: the knee at ff_hot", design review section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
 
 ## Running it
 

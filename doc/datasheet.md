@@ -67,18 +67,18 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | PGOOD hysteresis | nominal; 20 seeds | 249.25 mV; 245 to 269 mV | 258.263 mV; 223 to 271 mV | 238.566 mV; 226 to 251 mV | at least 50 mV | schematic |
 | Highest VOUT on any tap | 300 mV, 0.1 uA | 1.9124 V | 1.8499 V | 1.9028 V | at most 1.95 V | extracted |
 | Clamp loop phase margin | conducting | 89.48 deg | 86.62 deg | 92.12 deg | at least 45 deg | schematic |
-| Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.07 % | 0.0 % | at least 97 % (missed) | model |
-| Model against the extracted pump | 13 stages, 200 mV, 1 uA, no clamp | -3.76 % | -4.73 % | -2.76 % | within 5 % | model and extracted |
-| Monitor decision error | worst comparator offset of 20 seeds and ripple at 5 uA, against VOUT at PGOOD's rise | 0.644 % | 0.67 % | 0.637 % | at most 1.2 % (own) | schematic |
+| Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.05 % | 0.0 % | at least 97 % (missed) | model |
+| Model against the extracted pump | 13 stages, 200 mV, 1 uA, no clamp | -3.83 % | -4.29 % | -3.49 % | within 5 % | model and extracted |
+| Monitor decision error | comparator offset (the larger of the worst of 20 seeds and 3 sigma) and ripple at 5 uA, against VOUT at PGOOD's rise | 0.806 % | 0.837 % | 0.826 % | at most 1.2 % (own) | schematic |
 | Weak end, locked VOUT against the best window's | 150 mV, 0.1 uA | | 100.33 % | 101.76 % | at least 97 % (own) | extracted, co-simulated |
 | Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.04 % | | at least 97 % (own) | extracted, co-simulated |
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
 
-The calibration row misses because at some points near PGOOD's crossing at tt and ff_hot the model's search finds PGOOD cycling at the FSM's current step, where no tap locks; wherever a tap locks, the locked VOUT is 97.29 % or more of the best tap's at tt, 99.07 % at ss_cold and 100 % at ff_hot. The reasons are listed in the design review (section Pump model) and in `signoff/pending`.
+The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks: at tt within 1 mV above PGOOD's crossing at 3.5 and 5 uA, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Wherever a tap locks, the locked VOUT is 98.12 % or more of the best tap's at tt, 99.05 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
 
 ## Calibration
 
-The settling window is 256 clocks of the 1 MHz clock, at least four slowest time constants of the pump at the slowest corner. The acceptance margin and the abort step are set by a deliberate imbalance of the sampler's capacitive dividers. The FSM's logic, reset and sequence are checked in Icarus against behavioural tables and against the model's settled VOUT per tap at every point of the search at tt (`fsm` bench), and its netlist on kit transistors against the RTL clock by clock from the lowest VOUT at ss_cold (`fsm_supply`).
+The settling window is 256 clocks of the 1 MHz clock, at least four slowest time constants of the pump at the slowest corner. The acceptance margin and the abort step are set by a deliberate imbalance of the sampler's capacitive dividers. The FSM's logic, reset and sequence are checked in Icarus against behavioural tables and against the model's settled VOUT per tap at every point of the search at every corner (`fsm` bench), and its netlist on kit transistors against the RTL clock by clock from the lowest VOUT at ss_cold (`fsm_supply`).
 
 ## Curves
 
