@@ -21,7 +21,7 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit c348862 (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine: 79.5 minutes, 153.5 CPU-minutes), which ended SIGNOFF PASS for the pump and SIGNOFF FAIL for rigstart. Apart from the two model rows on `signoff/pending`, its one unlisted failure was the FSM bench, whose time-out then counted from the start of the bench and ended it before the model's 44 table cases were through; commit 78fcc05 mends that, and its CI run (72.1 minutes, 140.8 CPU-minutes, exit 0, SIGNOFF OPEN for rigstart with only the two model rows failing) is recorded in the design review. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
+The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 508c8b2 (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine: 86.5 minutes, 165.9 CPU-minutes, exit 0), which ended SIGNOFF PASS for the pump and SIGNOFF OPEN for rigstart with only rows on `signoff/pending` failing (calibration and model_pgood_falls) and the three planted faults caught. That run shared the machine with unpinned simulations on the other cores for its first 20 minutes, and its system bench took 35 % more CPU than the same decks in the CI run of 78fcc05 (140.8 CPU-minutes); the design review records the CPU of a rerun. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenVAF, Ope
 |---|---|
 | spice/ | one block a file, the top level `rigstart.spice` and the coil model |
 | bench/ | ngspice decks and the scripts that read their waveforms |
-| rtl/ | SystemVerilog of the calibration FSM, its Icarus benches, its synthesis and the FSM bench's table |
+| rtl/ | SystemVerilog of the calibration FSM, its Icarus benches, its synthesis and the FSM bench's tables, one a corner |
 | model/ | Verilog-A model of the pump, its block simulations, fits and calibration search |
 | flow/ | OpenROAD flow configuration, constraints and script of the FSM |
 | layout/ | gdstk script of the pump and its plot |

@@ -51,7 +51,7 @@ Below about 0.6 V of VOUT the logic cannot switch, every bypass gate stays low a
 
 ## Electrical characteristics
 
-Source: extracted means the pump's layout extracted by Magic (capacitance only) with every other block as its schematic; schematic means the blocks' schematics; model means the Verilog-A model of the pump with parameters from block simulations at the same corner. Co-simulated figures run the FSM's core in Icarus inside ngspice with its port buffers on transistors. Every figure below comes from the CI run of c348862 (`signoff run signoff/rigstart.toml` and, for the pump, `signoff/pump.toml`), unless its run is named.
+Source: extracted means the pump's layout extracted by Magic (capacitance only) with every other block as its schematic; schematic means the blocks' schematics; model means the Verilog-A model of the pump with parameters from block simulations at the same corner. Co-simulated figures run the FSM's core in Icarus inside ngspice with its port buffers on transistors. Every figure below comes from the CI run of 508c8b2 (`signoff run signoff/rigstart.toml` and, for the pump, `signoff/pump.toml`), unless its run is named.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -82,19 +82,19 @@ The settling window is 256 clocks of the 1 MHz clock, at least four slowest time
 
 ## Curves
 
-Start-up at tt, 200 mV, 20 pF and 1 uA, with the load step to 5 uA (extracted pump, co-simulated FSM; CI run of c348862):
+Start-up at tt, 200 mV, 20 pF and 1 uA, with the load step to 5 uA (extracted pump, co-simulated FSM; CI run of 508c8b2):
 
 ![start-up](startup.png)
 
-Settled VOUT against load on each tap at 150 and 300 mV (model at tt, idle current; crosses: the extracted pump with the clamp at 150 mV and 1 uA in the model bench's transient; CI run of c348862):
+Settled VOUT against load on each tap at 150 and 300 mV (model at tt, idle current; crosses: the extracted pump with the clamp at 150 mV and 1 uA in the model bench's transient; CI run of 508c8b2):
 
 ![VOUT against load](vout_load.png)
 
-PGOOD's rising and falling thresholds over 20 seeds (schematic; CI run of c348862):
+PGOOD's rising and falling thresholds over 20 seeds (schematic; CI run of 508c8b2):
 
 ![PGOOD thresholds](pgood_seeds.png)
 
-Clamp current against VOUT (schematic, the model bench's block simulation; CI run of c348862):
+Clamp current against VOUT (schematic, the model bench's block simulation; CI run of 508c8b2):
 
 ![clamp I-V](clamp_iv.png)
 
