@@ -503,5 +503,6 @@ The CI run of 517ab68 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash
 The CI run of c348862 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash .ci/run``, took 79.5 minutes and 153.5 CPU-minutes (9103 s user, 106 s system), inside 120 minutes and 160 CPU-minutes. The planted faults took 106 s in all there, the comparator's fault rerunning decision_error at the three corners. In it the FSM bench ended on its simulated-time bound before the model's 44 table cases were through; commit 78fcc05 counts that bound from the last finished case. The CI run of 78fcc05 in the same way took 72.1 minutes and 140.8 CPU-minutes (8354 s user, 96 s system), exit 0: pytest 81 passed, SIGNOFF PASS for the pump, and SIGNOFF OPEN for rigstart with 30 of 32 spec items passed (calibration and model_pgood_falls open on ``signoff/pending``) and every planted fault caught (3 of 3, 77 s). No other machine load was measured beside that run.
 
 The CI run of 508c8b2 in the same way took 86.5 minutes and 165.9 CPU-minutes (9844 s user, 112 s system), exit 0, over the 160 CPU-minutes: pytest 84 passed, SIGNOFF PASS for the pump, and SIGNOFF OPEN for rigstart (calibration and model_pgood_falls open on ``signoff/pending``, 3 of 3 planted faults caught). The model bench took 473.5 / 480.3 / 451.9 s at tt / ss_cold / ff_hot (its own ``model_cpu_s``), against 300.7 / 310.6 / 313.9 s in the CI run of 78fcc05, which the FSM current run, the MIM run and the crossing bisection account for. Unpinned simulations ran on the machine's other cores for its first 20 minutes, and its system transients read 740 / 750 / 731 s against 533 / 583 / 543 s for the same decks in the CI run of 78fcc05.
+The CI run of 80b1e6a (docs and an outside-CI bench changed since 508c8b2) in the same way, with nothing else heavy on the machine, took 84.0 minutes and 162.0 CPU-minutes (9599 s user, 119 s system), exit 0, with the same verdicts; its model bench took 439.3 / 431.1 / 418.0 s and its system transients 612 / 768 / 710 s, so the CI stays over 160 CPU-minutes (pending ``ci_cpu``).
 
 The co-simulated system bench misses its 12 CPU-minutes at tt, where the calibration tries three taps and runs 1.54 ms, and by a little at ss_cold and ff_hot; the strong end's case run misses its 10 by 1.1 (design note "System bench step limit", section on the cost). The whole circuit with the FSM on transistors took 2991 CPU-seconds at tt for 1.12 ms.
