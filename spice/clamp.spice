@@ -1,8 +1,8 @@
-* shunt clamp referenced to the threshold difference of nfet_01v8 and nfet_01v8_lvt
+* shunt clamp referenced to the threshold difference of nfet_01v8 and nfet_01v8_lvt plus a ptat term
 .subckt clamp VOUT VSS
 
 * divider, 20 equal lvt diodes with body to source (isolated p-well)
-* each drop is 0.085 to 0.09 V near the trip, where nfet_01v8_lvt L=1 passes about 0.9 / 8 / 110 pA/um
+* each drop is 0.078 to 0.087 V near the trip, where nfet_01v8_lvt L=1 passes about 0.9 / 8 / 110 pA/um
 * (ss / tt / ff at 0.1 V), so W=100 keeps the string near 10 nA at 1.55 V and ff_hot.
 * The MIM caps set the ratio until the diodes settle, which takes about 5 ms at ss_cold.
 xd20 VOUT VOUT N19 N19 sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -46,11 +46,11 @@ xc3 N3 N2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 N2 N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* caps from VOUT, sized so that the caps alone hold N4 and N5 at their DC share of VOUT against the
-* pair's gate charge at ss_cold. Otherwise the trip walks by up to 90 mV over 5 ms there. xcu5 sets
-* the drop N5 - N4 and is the sensitive one, since 0.1 um on its side moves the trip by about 17 mV.
-xcu4 VOUT N4 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xcu5 VOUT N5 sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+* caps from VOUT, sized so that the caps alone hold N7 and N5 at their DC share of VOUT against the
+* pair's gate charge at ss_cold, where the diodes take milliseconds to settle. xcu7 sets the span
+* N7 - N5 and is the sensitive one, since 0.1 um on its side moves VOUT by about 13 mV at 300 us.
+xcu7 VOUT N7 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+xcu5 VOUT N5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * tail bias, long lvt channels in strong inversion as in the detector, 20 to 31 nA from ss to ff
 xrb1 R1 VSS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,31 +81,33 @@ xbn BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * half the bias current
 xt S BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pair: the shunt turns on where the drop N5 - N4 equals the threshold difference, about 0.09 V.
-* L=1.3 sits between the rising temperature trend of L=1 and the falling one of L=2, so the trip
-* moves about 50 mV over the three corners. W*L = 250 um2 against mismatch, which is multiplied by 20.
-* gm/id near 28 /V (L=1, 0.2 V, tables)
-xa Y N5 S VSS sky130_fd_pr__nfet_01v8 w=192 l=1.3 ad=55.68 as=55.68 pd=384.58 ps=384.58
-xb X N4 S VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=1.3 ad=55.68 as=55.68 pd=384.58 ps=384.58
+* pair across two drops: the shunt turns on where N7 - N5 equals the threshold difference plus
+* n UT ln(K), with K = (Wb / Wa) / (xp4 / xp3) = 6 * 2.35 = 14, about 0.16 V. The ptat term cancels
+* the threshold difference's -0.3 mV/K at L=1.8, so the trip moves less than 8 mV from 0 to 70 C.
+* weak inversion, ratio sets k
+xa Y N7 S VSS sky130_fd_pr__nfet_01v8 w=40 l=1.8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* six times xa
+xb X N5 S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=1.8 ad=69.6 as=69.6 pd=480.58 ps=480.58
 * mirror, small so that Y follows VOUT at start-up. At W=8 L=20 the 0.5 pF gates took about 100 us
-* to slew 0.9 V on the tail current, and VOUT overshot to 3 V. 3.5 nA/um at gm/id 19 (L=4, ss),
-* so the mirror costs about 30 mV of the worst 1 uA knee over 20 seeds (1.62 V at ss_cold).
-xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* to slew 0.9 V on the tail current, and VOUT overshot to 3 V.
+* ratio 2.35 into k
+xp3 Y Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=4.7 l=5 ad=1.363 as=1.363 pd=9.98 ps=9.98
 xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shunt, 0.35 / 5.9 uA/um at 0.6 / 0.8 V (tt, L=1), so X needs well under 1 V for 30 uA at ss_cold
 xs VOUT X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Miller cap across the shunt. Without it the pump's 650 kohm and 22 pF add a second low pole and the
-* loop rings. It is kept small because it also couples VOUT's rise into X while the tail is off.
-xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* loop rings. It also couples VOUT's rise into X while the tail is off, which turns the shunt on
+* early. At 9 x 9 um VOUT waits near 1.3 V for 40 us at ss_cold, at 7 x 7 um it overshoots by 0.2 V.
+xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* edge feed into the bias diode. The tail runs on C dV/dt (about 30 nA at 0.1 V/us) before the pfet
-* chain is up, so the pair holds X down against the Miller cap until VOUT reaches the trip.
-* Smaller caps let the shunt turn on at 1.3 to 1.5 V during the rise, larger ones delay it past the trip.
-xcbn VOUT BN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* edge feed into the bias diode. The tail runs on C dV/dt before the pfet chain is up, so the pair
+* holds X down against the Miller cap until VOUT reaches the trip. The pair's ratio k makes the trip
+* rise with the tail current, so the feed is kept small (17 x 17 um let VOUT reach 2.2 V at ff_hot).
+xcbn VOUT BN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * wire load
-cwn4 N4 VSS 2f
+cwn7 N7 VSS 2f
 cwn5 N5 VSS 2f
 cws S VSS 2f
 cwx X VSS 2f
