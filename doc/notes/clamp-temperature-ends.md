@@ -1,0 +1,61 @@
+# Clamp level at the ends of the temperature range
+
+The clamp's trip is set by a pair of nfet_01v8 (xa) and nfet_01v8_lvt (xb) whose gates span two drops of the 20-diode divider (N7 - N5, VOUT/10). In weak inversion the pair balances where
+
+    V(N7) - V(N5) = (Vth_a - Vth_b) + n UT ln(K),  K = (Wb / Wa) / (xp4 / xp3)
+
+With Wb / Wa = 6 and a mirror ratio of 1 / 2.35, K is 14 and the right-hand side is about 0.16 V. The threshold difference falls by about 0.3 mV/K at L = 1.8 um and the ptat term rises by about as much, so the clamp's level moves by less than 8 mV over 0 to 70 C at every process corner.
+
+## Fault
+The former clamp compared one drop (N5 - N4, VOUT/20) with the threshold difference alone at L = 1.3 um. That difference falls steeply with temperature, while the process moves it the other way, so the shifts added at ff 0 C and ss 70 C. The clamp's 1 uA point was 1.871, 1.753 and 1.564 V at tt and 0, 27 and 70 C, and spread from 1.375 V (ss, 70 C) to 2.030 V (ff, 0 C). In clamp_taps VOUT peaked at 2.19 to 2.20 V at ff 0 C and 2.02 to 2.03 V at tt 0 C, against 1.95 V. In the whole circuit at ss 70 C, 200 mV and 1 uA the clamp held VOUT at 1.399 V, below the 1.4 V floor.
+
+## Threshold difference against length
+Vgs of single devices at a matched density (40 pA per square, source at 0.1 V, body at ground) gave the difference below. The change from 0 to 70 C is at tt.
+
+| L (um) | tt 27 C | ss 27 C | ff 27 C | Change from 0 to 70 C |
+|---|---|---|---|---|
+| 0.5 | 92.1 mV | 84.5 mV | 99.7 mV | -6.9 mV |
+| 1.0 | 87.6 mV | 81.7 mV | 93.4 mV | -11.3 mV |
+| 1.3 | 83.0 mV | 77.6 mV | 88.3 mV | -17.6 mV |
+| 1.6 | 80.4 mV | 75.4 mV | 85.4 mV | -21.3 mV |
+| 2.0 | 78.4 mV | 73.7 mV | 83.1 mV | -24.4 mV |
+
+A ptat term large enough to cancel the slope also sets the level, which is nearly that of the difference extrapolated to 0 K. Over two drops this gave 1.50 V at L = 1.3 um (K = 10, still rising by 0.3 mV/K), 1.60 V at 1.6 um (K = 15) and 1.73 V at 2.0 um (K = 21). L = 1.8 um with K = 14 is flat and sits in the middle of the window between the 1.4 V floor and the 1.95 V limit of clamp_taps.
+
+## Start-up
+The ratio K only holds in weak inversion. During a fast edge the tail runs on the current of xcbn and the pair moves toward moderate inversion, where the same K needs a larger span, so the trip rises with the tail current. With the former 17 x 17 um xcbn clamp_edge reached 2.01 V at tt and 2.20 V at ff_hot. The edge feed was cut to 6 x 6 um and the Miller cap raised from 7 x 7 to 8 x 8 um, which turns the shunt on earlier during the rise. The balance between the two caps is narrow: with a 9 x 9 um Miller cap VOUT waits near 1.3 V for about 40 us at ss_cold, and with 7 x 7 um it overshoots the final level by 0.2 V at ff_hot.
+
+A wider pair at the same K (W = 80 and 480 um) was tried to keep it in weak inversion during the edge. It overshot more (2.28 V at ff_hot), because its gate and drain charge slow X further.
+
+## Divider caps
+The pair's gates now load N7 (xa, 72 um2) and N5 (xb, 432 um2). The caps from VOUT were retrimmed in the Thevenin deck of clamp_edge held for 4 ms at ss_cold, as in the design note "clamp_taps: VOUT crept at the end of the hold at ss_cold". With 5.7 x 5.7 um to N7 and 10 x 10 um to N5, N7 / VOUT and (N7 - N5) / VOUT read 0.346 and 0.1002 at 300 us against 0.350 and 0.1000 at DC, and VOUT moves from 1.5638 V at 300 us to 1.5671 V at 4 ms, 0.07 mV over the last 100 us of a 3.5 ms hold. xcu7 is the sensitive cap: 5.6 and 6.0 um move VOUT at 300 us by +13 and -39 mV.
+
+## Results
+Figures of commit 29bbdc4. The DC points come from a scratch deck that loads the kit as signoff does (ss with R and C high, ff with R and C low, tt nominal) and sweeps the clamp in 5 mV steps. The phase margin is `signoff sim signoff/rigstart.toml clamp_loop` at the three project corners. clamp_taps is `signoff sim ... clamp_taps --samples 0`.
+
+| Crossing | 1 uA point | 10 uA point | 20 uA point | clamp_loop pm_deg | clamp_taps vout_max_v |
+|---|---|---|---|---|---|
+| ss 0 C (ss_cold) | 1.561 V | 1.575 V | 1.579 V | 94.01 | TAPS_ss0 |
+| ss 27 C | 1.558 V | 1.573 V | 1.578 V | not run | not run |
+| ss 70 C | 1.553 V | 1.571 V | 1.578 V | not run | TAPS_ss70 |
+| tt 0 C | 1.636 V | 1.649 V | 1.654 V | not run | TAPS_tt0 |
+| tt 27 C (tt) | 1.635 V | 1.650 V | 1.656 V | 94.37 | not run |
+| tt 70 C | 1.635 V | 1.653 V | 1.659 V | not run | TAPS_tt70 |
+| ff 0 C | 1.705 V | 1.719 V | 1.724 V | not run | TAPS_ff0 |
+| ff 27 C | 1.707 V | 1.723 V | 1.728 V | not run | not run |
+| ff 70 C (ff_hot) | 1.710 V | 1.729 V | 1.735 V | 92.63 | TAPS_ff70 |
+
+Over 20 mismatch seeds (MC_MM_SWITCH on, seeds 1 to 20) the 5 uA point at ss 70 C spans 1.507 to 1.593 V (sigma 23 mV) and the 20 uA point at ff 0 C spans 1.673 to 1.748 V (sigma 20 mV). The former clamp's 10 uA point spread over 120 mV at ff 0 C.
+
+clamp_edge on 29bbdc4 at tt, ss_cold and ff_hot reads step_max_v 1.639, 1.597 and 1.725 V, step_10us_v 1.505, 1.451 and 1.698 V, and ramp_max_v 1.663, 1.612 and 1.751 V. The same deck at ff 0 C, tt 0 C and ss 70 C peaks at 1.742, 1.676 and 1.629 V.
+
+The clamp now conducts near 1.55 V at ss, so its idle current at 1.55 and 1.60 V rises there. The clamp_iv points in the scratch deck are:
+
+| Crossing | At 1.55 V | At 1.60 V |
+|---|---|---|
+| tt 27 C | 42 nA | 50 nA |
+| ss 0 C | 129 nA | 119 uA |
+| ff 70 C | 68 nA | 82 nA |
+
+## Not run
+The phase margin was run only at the three project corners, clamp_taps only where the table gives a figure, and clamp_iv with mismatch only at ss 70 C and ff 0 C. The whole circuit at 200 mV and 1 uA (system bench) and the model bench with its clamp term were not run, so the locked VOUT at ss 70 C and the model's agreement with the new level are not known.
