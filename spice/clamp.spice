@@ -98,8 +98,9 @@ xp4 X Y VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xs VOUT X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Miller cap across the shunt. Without it the pump's 650 kohm and 22 pF add a second low pole and the
 * loop rings. It also couples VOUT's rise into X while the tail is off, which turns the shunt on
-* early. At 9 x 9 um VOUT waits near 1.3 V for 40 us at ss_cold, at 7 x 7 um it overshoots by 0.2 V.
-xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* early. At 8 x 8 um the start-up peak in clamp_taps reached 1.96 V at ff_hot, while at 9 x 9 um
+* VOUT waits near 1.3 V for about 40 us at ss_cold in clamp_edge.
+xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * edge feed into the bias diode. The tail runs on C dV/dt before the pfet chain is up, so the pair
 * holds X down against the Miller cap until VOUT reaches the trip. The pair's ratio k makes the trip
