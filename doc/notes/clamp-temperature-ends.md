@@ -23,7 +23,9 @@ Vgs of single devices at a matched density (40 pA per square, source at 0.1 V, b
 A ptat term large enough to cancel the slope also sets the level, which is nearly that of the difference extrapolated to 0 K. Over two drops this gave 1.50 V at L = 1.3 um (K = 10, still rising by 0.3 mV/K), 1.60 V at 1.6 um (K = 15) and 1.73 V at 2.0 um (K = 21). L = 1.8 um with K = 14 is flat and sits in the middle of the window between the 1.4 V floor and the 1.95 V limit of clamp_taps.
 
 ## Start-up
-The ratio K only holds in weak inversion. During a fast edge the tail runs on the current of xcbn and the pair moves toward moderate inversion, where the same K needs a larger span, so the trip rises with the tail current. With the former 17 x 17 um xcbn clamp_edge reached 2.01 V at tt and 2.20 V at ff_hot. The edge feed was cut to 6 x 6 um and the Miller cap raised from 7 x 7 to 8 x 8 um, which turns the shunt on earlier during the rise. The balance between the two caps is narrow: with a 9 x 9 um Miller cap VOUT waits near 1.3 V for about 40 us at ss_cold, and with 7 x 7 um it overshoots the final level by 0.2 V at ff_hot.
+The ratio K only holds in weak inversion. During a fast edge the tail runs on the current of xcbn and the pair moves toward moderate inversion, where the same K needs a larger span, so the trip rises with the tail current. With the former 17 x 17 um xcbn, clamp_edge reached 2.01 V at tt and 2.20 V at ff_hot. The edge feed was cut to 6 x 6 um and the Miller cap raised from 7 x 7 to 9 x 9 um, which turns the shunt on earlier during the rise.
+
+With an 8 x 8 um Miller cap clamp_edge peaked only 25 to 50 mV above the final level, but in clamp_taps at ff_hot the cycle average still rose to 1.82 V about 20 us into the start-up, and the ripple on it gave a peak of 1.957 V. The 9 x 9 um cap removes that overshoot (1.83 V peak, the ripple on the settled level, in the first 150 us of the same bench). Its cost is a slower rise: in clamp_edge VOUT waits near 1.3 V for about 40 us at ss_cold and reaches its final level after about 100 us, while in clamp_taps at ss_cold it passes 1.53 V at 30 us.
 
 A wider pair at the same K (W = 80 and 480 um) was tried to keep it in weak inversion during the edge. It overshot more (2.28 V at ff_hot), because its gate and drain charge slow X further.
 
@@ -31,23 +33,25 @@ A wider pair at the same K (W = 80 and 480 um) was tried to keep it in weak inve
 The pair's gates now load N7 (xa, 72 um2) and N5 (xb, 432 um2). The caps from VOUT were retrimmed in the Thevenin deck of clamp_edge held for 4 ms at ss_cold, as in the design note "clamp_taps: VOUT crept at the end of the hold at ss_cold". With 5.7 x 5.7 um to N7 and 10 x 10 um to N5, N7 / VOUT and (N7 - N5) / VOUT read 0.346 and 0.1002 at 300 us against 0.350 and 0.1000 at DC, and VOUT moves from 1.5638 V at 300 us to 1.5671 V at 4 ms, 0.07 mV over the last 100 us of a 3.5 ms hold. xcu7 is the sensitive cap: 5.6 and 6.0 um move VOUT at 300 us by +13 and -39 mV.
 
 ## Results
-Figures of commit 29bbdc4. The DC points come from a scratch deck that loads the kit as signoff does (ss with R and C high, ff with R and C low, tt nominal) and sweeps the clamp in 5 mV steps. The phase margin is `signoff sim signoff/rigstart.toml clamp_loop` at the three project corners. clamp_taps is `signoff sim ... clamp_taps --samples 0`.
+Figures of commit 0bafcf8. The DC points come from a scratch deck that loads the kit as signoff does (ss with R and C high, ff with R and C low, tt nominal) and sweeps the clamp in 5 mV steps. The phase margin is `signoff sim signoff/rigstart.toml clamp_loop` at the three project corners. clamp_taps is `signoff sim signoff/rigstart.toml clamp_taps --samples 0` with the corner's passives and `--at temp` where the temperature is not the corner's own.
 
 | Crossing | 1 uA point | 10 uA point | 20 uA point | clamp_loop pm_deg | clamp_taps vout_max_v |
 |---|---|---|---|---|---|
-| ss 0 C (ss_cold) | 1.561 V | 1.575 V | 1.579 V | 94.01 | TAPS_ss0 |
+| ss 0 C (ss_cold) | 1.561 V | 1.575 V | 1.579 V | 93.74 | TAPS_ss0 |
 | ss 27 C | 1.558 V | 1.573 V | 1.578 V | not run | not run |
 | ss 70 C | 1.553 V | 1.571 V | 1.578 V | not run | TAPS_ss70 |
-| tt 0 C | 1.636 V | 1.649 V | 1.654 V | not run | TAPS_tt0 |
-| tt 27 C (tt) | 1.635 V | 1.650 V | 1.656 V | 94.37 | not run |
-| tt 70 C | 1.635 V | 1.653 V | 1.659 V | not run | TAPS_tt70 |
-| ff 0 C | 1.705 V | 1.719 V | 1.724 V | not run | TAPS_ff0 |
+| tt 0 C | 1.636 V | 1.649 V | 1.654 V | not run | 1.757 V |
+| tt 27 C (tt) | 1.635 V | 1.650 V | 1.656 V | 94.24 | not run |
+| tt 70 C | 1.635 V | 1.653 V | 1.659 V | not run | not run |
+| ff 0 C | 1.705 V | 1.719 V | 1.724 V | not run | 1.838 V |
 | ff 27 C | 1.707 V | 1.723 V | 1.728 V | not run | not run |
-| ff 70 C (ff_hot) | 1.710 V | 1.729 V | 1.735 V | 92.63 | TAPS_ff70 |
+| ff 70 C (ff_hot) | 1.710 V | 1.729 V | 1.735 V | 93.34 | 1.843 V |
 
 Over 20 mismatch seeds (MC_MM_SWITCH on, seeds 1 to 20) the 5 uA point at ss 70 C spans 1.507 to 1.593 V (sigma 23 mV) and the 20 uA point at ff 0 C spans 1.673 to 1.748 V (sigma 20 mV). The former clamp's 10 uA point spread over 120 mV at ff 0 C.
 
-clamp_edge on 29bbdc4 at tt, ss_cold and ff_hot reads step_max_v 1.639, 1.597 and 1.725 V, step_10us_v 1.505, 1.451 and 1.698 V, and ramp_max_v 1.663, 1.612 and 1.751 V. The same deck at ff 0 C, tt 0 C and ss 70 C peaks at 1.742, 1.676 and 1.629 V.
+In clamp_taps the settled 13-stage VOUT is 1.7088 V at ff 0 C, 1.6327 V at tt 0 C and 1.7239 V at ff 70 C, with drift_13_mv of 0.23, 0.23 and -0.38 mV. The highest VOUT is now the ripple on the settled level, at every tap. On commit 29bbdc4 (8 x 8 um Miller cap) the same runs gave 1.897, 1.831 and 1.957 V.
+
+clamp_edge on 0bafcf8 at tt, ss_cold and ff_hot reads step_max_v 1.637, 1.563 and 1.722 V, step_10us_v 1.337, 1.300 and 1.497 V, and ramp_40us_v 1.372, 1.309 and 1.576 V. Every peak equals the final level.
 
 The clamp now conducts near 1.55 V at ss, so its idle current at 1.55 and 1.60 V rises there. The clamp_iv points in the scratch deck are:
 
