@@ -33,33 +33,46 @@ A wider pair at the same K (W = 80 and 480 um) was tried to keep it in weak inve
 The pair's gates now load N7 (xa, 72 um2) and N5 (xb, 432 um2). The caps from VOUT were retrimmed in the Thevenin deck of clamp_edge held for 4 ms at ss_cold, as in the design note "clamp_taps: VOUT crept at the end of the hold at ss_cold". With 5.7 x 5.7 um to N7 and 10 x 10 um to N5, N7 / VOUT and (N7 - N5) / VOUT read 0.346 and 0.1002 at 300 us against 0.350 and 0.1000 at DC, and VOUT moves from 1.5638 V at 300 us to 1.5671 V at 4 ms, 0.07 mV over the last 100 us of a 3.5 ms hold. xcu7 is the sensitive cap: 5.6 and 6.0 um move VOUT at 300 us by +13 and -39 mV.
 
 ## Results
-Figures of commit 0bafcf8. The DC points come from a scratch deck that loads the kit as signoff does (ss with R and C high, ff with R and C low, tt nominal) and sweeps the clamp in 5 mV steps. The phase margin is `signoff sim signoff/rigstart.toml clamp_loop` at the three project corners. clamp_taps is `signoff sim signoff/rigstart.toml clamp_taps --samples 0` with the corner's passives and `--at temp` where the temperature is not the corner's own.
+Figures of commit 0bafcf8. The DC points come from a scratch deck that loads the kit as signoff does (ss with R and C high, ff with R and C low, tt nominal) and sweeps the clamp in 5 mV steps. The phase margin is `signoff sim signoff/rigstart.toml clamp_loop`. clamp_taps is `signoff sim signoff/rigstart.toml clamp_taps --samples 0` with the corner's passives and `--at temp` where the temperature is not the corner's own.
 
 | Crossing | 1 uA point | 10 uA point | 20 uA point | clamp_loop pm_deg | clamp_taps vout_max_v |
 |---|---|---|---|---|---|
-| ss 0 C (ss_cold) | 1.561 V | 1.575 V | 1.579 V | 93.74 | TAPS_ss0 |
-| ss 27 C | 1.558 V | 1.573 V | 1.578 V | not run | not run |
-| ss 70 C | 1.553 V | 1.571 V | 1.578 V | not run | TAPS_ss70 |
-| tt 0 C | 1.636 V | 1.649 V | 1.654 V | not run | 1.757 V |
-| tt 27 C (tt) | 1.635 V | 1.650 V | 1.656 V | 94.24 | not run |
-| tt 70 C | 1.635 V | 1.653 V | 1.659 V | not run | not run |
-| ff 0 C | 1.705 V | 1.719 V | 1.724 V | not run | 1.838 V |
-| ff 27 C | 1.707 V | 1.723 V | 1.728 V | not run | not run |
+| ss 0 C (ss_cold) | 1.561 V | 1.575 V | 1.579 V | 93.74 | 1.683 V |
+| ss 27 C | 1.558 V | 1.573 V | 1.578 V | 93.75 | not run |
+| ss 70 C | 1.553 V | 1.571 V | 1.578 V | 93.77 | 1.681 V |
+| tt 0 C | 1.636 V | 1.649 V | 1.654 V | 94.17 | 1.757 V |
+| tt 27 C (tt) | 1.635 V | 1.650 V | 1.656 V | 94.24 | 1.766 V |
+| tt 70 C | 1.635 V | 1.653 V | 1.659 V | 94.26 | not run |
+| ff 0 C | 1.705 V | 1.719 V | 1.724 V | 92.63 | 1.838 V |
+| ff 27 C | 1.707 V | 1.723 V | 1.728 V | 93.02 | not run |
 | ff 70 C (ff_hot) | 1.710 V | 1.729 V | 1.735 V | 93.34 | 1.843 V |
 
 Over 20 mismatch seeds (MC_MM_SWITCH on, seeds 1 to 20) the 5 uA point at ss 70 C spans 1.507 to 1.593 V (sigma 23 mV) and the 20 uA point at ff 0 C spans 1.673 to 1.748 V (sigma 20 mV). The former clamp's 10 uA point spread over 120 mV at ff 0 C.
 
-In clamp_taps the settled 13-stage VOUT is 1.7088 V at ff 0 C, 1.6327 V at tt 0 C and 1.7239 V at ff 70 C, with drift_13_mv of 0.23, 0.23 and -0.38 mV. The highest VOUT is now the ripple on the settled level, at every tap. On commit 29bbdc4 (8 x 8 um Miller cap) the same runs gave 1.897, 1.831 and 1.957 V.
+The settled 13-stage VOUT of clamp_taps and its drift_13_mv are:
+
+| Crossing | vout_13_v | drift_13_mv |
+|---|---|---|
+| ss 0 C (ss_cold) | 1.5634 V | -0.01 |
+| ss 70 C | 1.5655 V | -0.00 |
+| tt 0 C | 1.6327 V | 0.23 |
+| tt 27 C (tt) | 1.6428 V | -0.09 |
+| ff 0 C | 1.7088 V | 0.23 |
+| ff 70 C (ff_hot) | 1.7239 V | -0.38 |
+
+The highest VOUT is now the ripple on the settled level, at every tap. On commit 29bbdc4 (8 x 8 um Miller cap) the same runs gave 1.897, 1.831 and 1.957 V.
 
 clamp_edge on 0bafcf8 at tt, ss_cold and ff_hot reads step_max_v 1.637, 1.563 and 1.722 V, step_10us_v 1.337, 1.300 and 1.497 V, and ramp_40us_v 1.372, 1.309 and 1.576 V. Every peak equals the final level.
 
-The clamp now conducts near 1.55 V at ss, so its idle current at 1.55 and 1.60 V rises there. The clamp_iv points in the scratch deck are:
+The clamp now conducts near 1.55 V at ss, so its current at 1.55 and 1.60 V rises there. clamp_iv on 0bafcf8 reads:
 
-| Crossing | At 1.55 V | At 1.60 V |
-|---|---|---|
-| tt 27 C | 42 nA | 50 nA |
-| ss 0 C | 129 nA | 119 uA |
-| ff 70 C | 68 nA | 82 nA |
+| Corner | i_155_na | i_160_na | i_vout_na | Before (381ec5d) |
+|---|---|---|---|---|
+| tt | 41.8 | 50.0 | 37.1 (1.5 V) | 41.1 / 45.8 / 36.7 |
+| ss_cold | 128.7 | 118580 | 2.36 (0.9 V) | 31.0 / 35.0 / 2.26 |
+| ff_hot | 68.4 | 81.6 | 1441200 (1.95 V) | 59.6 / 67.8 / 501750 |
+
+At ff_hot the corner's 1.95 V lies above the clamp's level before and after the change.
 
 ## Not run
-The phase margin was run only at the three project corners, clamp_taps only where the table gives a figure, and clamp_iv with mismatch only at ss 70 C and ff 0 C. The whole circuit at 200 mV and 1 uA (system bench) and the model bench with its clamp term were not run, so the locked VOUT at ss 70 C and the model's agreement with the new level are not known.
+clamp_taps was not run at ss 27 C, tt 70 C and ff 27 C, and no crossing was run with mismatch in clamp_taps, clamp_edge or clamp_loop. The mismatch seeds of the DC points were run only at ss 70 C and ff 0 C, in the scratch deck. clamp_edge was run only at the three project corners on 0bafcf8. The whole circuit at 200 mV and 1 uA (system bench) and the model bench with its clamp term were not run, so the locked VOUT at ss 70 C and the model's agreement with the new level are not known.
