@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, in addition to the corners that CI runs (tt, ss_cold and ff_hot). The crossings are defined in ``bench/crossing.toml``, which includes ``signoff/rigstart.toml``. ff_hot_low is ff at 70 C with VIN at 100 mV, R and C low and the VOUT-supplied blocks at 0.9 V. ss_rc_low is ss at 0 C with R and C low, and ff_rc_high is ff at 70 C with R and C high, both at 200 mV. The new runs were made at commit 9256706 with ``signoff sim`` on one core each, no mismatch (``--samples 0``) and an output folder outside the repository. The pump is the extracted netlist (Magic) in ``osc_start`` and ``tap_step``, and every other block is the schematic. Rows marked as earlier runs reuse figures that were made before these runs on ``signoff/rigstart.toml`` and were not repeated. A verdict holds a figure against the specification's row or the plan's budget where one applies, and otherwise says whether the block works. The pump's slowest time constant is the longer ``tap_step`` settling time (0.5 % of the step) divided by ln(200). The FSM's settling window is ``SETTLE_CLOCKS`` = 128 state clocks, which is 256 us.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, in addition to the corners that CI runs (tt, ss_cold and ff_hot). The crossings are defined in ``bench/crossing.toml``, which includes ``signoff/rigstart.toml``. ff_hot_low is ff at 70 C with VIN at 100 mV, R and C low and the VOUT-supplied blocks at 0.9 V. ss_rc_low is ss at 0 C with R and C low, and ff_rc_high is ff at 70 C with R and C high, both at 200 mV. The new runs were made at commit 9256706 with ``signoff sim`` on one core each, no mismatch (``--samples 0``) and an output folder outside the repository. The clamp's rows (``clamp_iv``, ``clamp_edge`` and ``clamp_loop``) were run again on bba08e9, after the clamp's change for the ends of the temperature range. The pump is the extracted netlist (Magic) in ``osc_start`` and ``tap_step``, and every other block is the schematic. Rows marked as earlier runs reuse figures that were made before these runs on ``signoff/rigstart.toml`` and were not repeated. A verdict holds a figure against the specification's row or the plan's budget where one applies, and otherwise says whether the block works. The pump's slowest time constant is the longer ``tap_step`` settling time (0.5 % of the step) divided by ln(200). The FSM's settling window is ``SETTLE_CLOCKS`` = 128 state clocks, which is 256 us.
 
 .. list-table::
    :header-rows: 1
@@ -59,54 +59,69 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
      - ``signoff sim bench/crossing.toml diode --corner ff_rc_high --samples 0``
    * - clamp_iv
      - ss_cold
-     - ``i_155_na`` = 31.0, ``i_160_na`` = 35.0, ``i_190_ua`` = 713, ``v_1u_v`` = 1.704, ``v_10u_v`` = 1.734, ``i_vout_na`` = 2.26 at 0.9 V (schematic)
-     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
+     - ``i_155_na`` = 128.7, ``i_160_na`` = 118580.0, ``i_190_ua`` = 1620, ``v_1u_v`` = 1.561, ``v_10u_v`` = 1.575, ``i_vout_na`` = 2.4 at 0.9 V (schematic)
+     - At least 10 uA at 1.90 V. With slow transistors the clamp's level lies near 1.56 V, so it already conducts at 1.55 V (the plan's 0.1 uA at 1.55 V is set at ff_hot).
      - ``signoff sim bench/crossing.toml clamp_iv --corner ss_cold --samples 0``
    * - clamp_iv
      - ss_rc_low
-     - Same as ss_cold (schematic). The sweep is DC and the clamp holds no kit resistor.
-     - Meets the budget.
+     - ``i_155_na`` = 128.7, ``i_160_na`` = 118580.0, ``i_190_ua`` = 1620, ``v_1u_v`` = 1.561, ``v_10u_v`` = 1.575, ``i_vout_na`` = 2.4 at 0.9 V (schematic)
+     - At least 10 uA at 1.90 V. With slow transistors the clamp's level lies near 1.56 V, so it already conducts at 1.55 V (the plan's 0.1 uA at 1.55 V is set at ff_hot).
      - ``signoff sim bench/crossing.toml clamp_iv --corner ss_rc_low --samples 0``
    * - clamp_iv
      - ff_hot
-     - ``i_155_na`` = 59.6, ``i_160_na`` = 67.8, ``i_190_ua`` = 279, ``v_1u_v`` = 1.738, ``v_10u_v`` = 1.779, ``i_vout_na`` = 501750 at 1.95 V (schematic)
-     - Meets the budget.
+     - ``i_155_na`` = 68.4, ``i_160_na`` = 81.6, ``i_190_ua`` = 1332, ``v_1u_v`` = 1.710, ``v_10u_v`` = 1.729, ``i_vout_na`` = 1441200.0 at 1.95 V (schematic)
+     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
      - ``signoff sim bench/crossing.toml clamp_iv --corner ff_hot --samples 0``
    * - clamp_iv
      - ff_hot_low
-     - Same as ff_hot, except ``i_vout_na`` = 11.0 at 0.9 V (schematic)
-     - Meets the budget.
+     - ``i_155_na`` = 68.4, ``i_160_na`` = 81.6, ``i_190_ua`` = 1332, ``v_1u_v`` = 1.710, ``v_10u_v`` = 1.729, ``i_vout_na`` = 11.1 at 0.9 V (schematic)
+     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
      - ``signoff sim bench/crossing.toml clamp_iv --corner ff_hot_low --samples 0``
    * - clamp_iv
      - ff_rc_high
-     - Same as ff_hot (schematic).
-     - Meets the budget.
+     - ``i_155_na`` = 68.4, ``i_160_na`` = 81.6, ``i_190_ua`` = 1332, ``v_1u_v`` = 1.710, ``v_10u_v`` = 1.729, ``i_vout_na`` = 1441200.0 at 1.95 V (schematic)
+     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
      - ``signoff sim bench/crossing.toml clamp_iv --corner ff_rc_high --samples 0``
    * - clamp_edge
      - ss_cold
-     - ``step_max_v`` = 1.728, ``step_10us_v`` = 1.604, ``step_end_v`` = 1.724, ``ramp_max_v`` = 1.729, ``ramp_40us_v`` = 1.579, ``ramp_end_v`` = 1.727 (schematic)
+     - ``step_max_v`` = 1.563, ``step_10us_v`` = 1.300, ``step_end_v`` = 1.563, ``ramp_max_v`` = 1.563, ``ramp_40us_v`` = 1.309, ``ramp_end_v`` = 1.563 (schematic)
      - Works.
      - ``signoff sim bench/crossing.toml clamp_edge --corner ss_cold --samples 0``
    * - clamp_edge
      - ss_rc_low
-     - ``step_max_v`` = 1.832, ``step_10us_v`` = 1.642, ``step_end_v`` = 1.826, ``ramp_max_v`` = 1.832, ``ramp_40us_v`` = 1.617, ``ramp_end_v`` = 1.829 (schematic)
-     - Works, but holds VOUT 0.10 V higher than at ss_cold and 0.12 V below 1.95 V. During edges the trip is set by the divider's MIM caps against the pair's gate capacitance, and a shift with the caps low fits that. It was not traced further.
+     - ``step_max_v`` = 1.617, ``step_10us_v`` = 1.475, ``step_end_v`` = 1.556, ``ramp_max_v`` = 1.628, ``ramp_40us_v`` = 1.477, ``ramp_end_v`` = 1.557 (schematic)
+     - Works.
      - ``signoff sim bench/crossing.toml clamp_edge --corner ss_rc_low --samples 0``
    * - clamp_edge
      - ff_hot
-     - ``step_max_v`` = 1.762, ``step_10us_v`` = 1.690, ``step_end_v`` = 1.762, ``ramp_max_v`` = 1.760, ``ramp_40us_v`` = 1.643, ``ramp_end_v`` = 1.760 (schematic)
+     - ``step_max_v`` = 1.722, ``step_10us_v`` = 1.497, ``step_end_v`` = 1.722, ``ramp_max_v`` = 1.721, ``ramp_40us_v`` = 1.576, ``ramp_end_v`` = 1.721 (schematic)
      - Works.
      - ``signoff sim bench/crossing.toml clamp_edge --corner ff_hot --samples 0``
    * - clamp_edge
      - ff_hot_low
-     - Same as ff_hot (schematic).
+     - ``step_max_v`` = 1.722, ``step_10us_v`` = 1.497, ``step_end_v`` = 1.722, ``ramp_max_v`` = 1.721, ``ramp_40us_v`` = 1.576, ``ramp_end_v`` = 1.721 (schematic)
      - Works.
      - ``signoff sim bench/crossing.toml clamp_edge --corner ff_hot_low --samples 0``
    * - clamp_edge
      - ff_rc_high
-     - ``step_max_v`` = 1.755, ``step_10us_v`` = 1.645, ``step_end_v`` = 1.755, ``ramp_max_v`` = 1.748, ``ramp_40us_v`` = 1.596, ``ramp_end_v`` = 1.748 (schematic)
+     - ``step_max_v`` = 1.724, ``step_10us_v`` = 1.322, ``step_end_v`` = 1.724, ``ramp_max_v`` = 1.724, ``ramp_40us_v`` = 1.397, ``ramp_end_v`` = 1.724 (schematic)
      - Works.
      - ``signoff sim bench/crossing.toml clamp_edge --corner ff_rc_high --samples 0``
+   * - clamp_loop
+     - ss_rc_low
+     - ``pm_deg`` = 93.7, ``vclamp_v`` = 1.571, ``iclamp_ua`` = 5.18 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner ss_rc_low --samples 0``
+   * - clamp_loop
+     - ff_hot_low
+     - ``pm_deg`` = 93.3, ``vclamp_v`` = 1.723, ``iclamp_ua`` = 4.94 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner ff_hot_low --samples 0``
+   * - clamp_loop
+     - ff_rc_high
+     - ``pm_deg`` = 94.5, ``vclamp_v`` = 1.723, ``iclamp_ua`` = 4.94 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner ff_rc_high --samples 0``
    * - pgood
      - ss_cold
      - ``vrise_v`` = 1.213, ``hyst_mv`` = 290.9, ``iq_ua`` = 0.028 (schematic)
@@ -233,4 +248,89 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
      - Works. Four time constants are 18 us.
      - ``signoff sim bench/crossing.toml tap_step --corner ff_hot --samples 0``
 
-The following were not run. No bench ran with mismatch at ff_hot_low, ss_rc_low or ff_rc_high, so the comparator's offset there is the systematic offset alone, and ``pgood`` at the crossings is the nominal device without its 20 seeds. ``tap_step`` was not run at the three crossings, ``fsm_supply`` was not repeated at ss_cold or ff_hot, and ``clamp_taps`` (the clamp's row) was not run at ss_rc_low, where ``clamp_edge`` holds VOUT highest. The benches with more than a block (``system``, ``clamp_taps``, ``clamp_loop``, ``pgood_ripple`` and ``pgood_dip``) were not run at the crossings. The failure of ``monitor`` at ff_rc_high has not been mended, and it is not kept as a row yet.
+The following were not run. No bench ran with mismatch at ff_hot_low, ss_rc_low or ff_rc_high, so the comparator's offset there is the systematic offset alone, and ``pgood`` at the crossings is the nominal device without its 20 seeds. ``tap_step`` was not run at the three crossings, ``fsm_supply`` was not repeated at ss_cold or ff_hot, and ``clamp_taps`` (the clamp's row) was not run at ss_rc_low, where ``clamp_edge`` peaks 65 mV above ss_cold. The benches with more than a block (``system``, ``clamp_taps``, ``pgood_ripple`` and ``pgood_dip``) were not run at these three crossings. The failure of ``monitor`` at ff_rc_high has not been mended, and it is not kept as a row yet.
+
+Ends of the temperature range
+-----------------------------
+
+The specification's range of 0 to 70 C crosses each process at both ends. ss_hot is ss at 70 C with R and C high, ff_cold is ff at 0 C with R and C low, and tt_cold and tt_hot are tt at 0 and 70 C, all defined in ``bench/crossing.toml``. CI runs the clamp's row at tt_cold and ff_cold (``clamp_cold``), the locked VOUT at ss_hot (``vout_1u_hot``) and PGOOD's rise and hysteresis at ss_hot and ff_cold, each as a row of ``signoff/rigstart.toml`` with the temperature in its ``at``. The runs below are ``signoff sim`` on bba08e9 unless another commit is named, with no mismatch unless said.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 33 25 20
+
+   * - Bench
+     - Corner
+     - Figure
+     - Verdict
+     - Command
+   * - clamp_iv
+     - ss_hot
+     - ``i_155_na`` = 633.1, ``i_160_na`` = 99097.0, ``i_190_ua`` = 1287, ``v_1u_v`` = 1.554, ``v_10u_v`` = 1.571, ``i_vout_na`` = 4.6 at 0.9 V (schematic)
+     - At least 10 uA at 1.90 V. With slow transistors the clamp's level lies near 1.56 V, so it already conducts at 1.55 V (the plan's 0.1 uA at 1.55 V is set at ff_hot).
+     - ``signoff sim bench/crossing.toml clamp_iv --corner ss_hot --samples 0``
+   * - clamp_iv
+     - ff_cold
+     - ``i_155_na`` = 54.3, ``i_160_na`` = 60.6, ``i_190_ua`` = 1702, ``v_1u_v`` = 1.706, ``v_10u_v`` = 1.719, ``i_vout_na`` = 1825200.0 at 1.95 V (schematic)
+     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
+     - ``signoff sim bench/crossing.toml clamp_iv --corner ff_cold --samples 0``
+   * - clamp_iv
+     - tt_cold
+     - ``i_155_na`` = 42.2, ``i_160_na`` = 48.1, ``i_190_ua`` = 1668, ``v_1u_v`` = 1.636, ``v_10u_v`` = 1.649, ``i_vout_na`` = 37.4 at 1.5 V (schematic)
+     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
+     - ``signoff sim bench/crossing.toml clamp_iv --corner tt_cold --samples 0``
+   * - clamp_iv
+     - tt_hot
+     - ``i_155_na`` = 55.4, ``i_160_na`` = 85.4, ``i_190_ua`` = 1320, ``v_1u_v`` = 1.635, ``v_10u_v`` = 1.653, ``i_vout_na`` = 45.9 at 1.5 V (schematic)
+     - Meets the budget of at most 0.1 uA at 1.55 V and at least 10 uA at 1.90 V.
+     - ``signoff sim bench/crossing.toml clamp_iv --corner tt_hot --samples 0``
+   * - clamp_edge
+     - ss_hot
+     - ``step_max_v`` = 1.571, ``step_10us_v`` = 1.408, ``step_end_v`` = 1.571, ``ramp_max_v`` = 1.572, ``ramp_40us_v`` = 1.454, ``ramp_end_v`` = 1.572 (schematic)
+     - Works.
+     - ``signoff sim bench/crossing.toml clamp_edge --corner ss_hot --samples 0``
+   * - clamp_edge
+     - ff_cold
+     - ``step_max_v`` = 1.696, ``step_10us_v`` = 1.309, ``step_end_v`` = 1.689, ``ramp_max_v`` = 1.696, ``ramp_40us_v`` = 1.330, ``ramp_end_v`` = 1.691 (schematic)
+     - Works.
+     - ``signoff sim bench/crossing.toml clamp_edge --corner ff_cold --samples 0``
+   * - clamp_edge
+     - tt_cold
+     - ``step_max_v`` = 1.632, ``step_10us_v`` = 1.306, ``step_end_v`` = 1.631, ``ramp_max_v`` = 1.632, ``ramp_40us_v`` = 1.319, ``ramp_end_v`` = 1.631 (schematic)
+     - Works.
+     - ``signoff sim bench/crossing.toml clamp_edge --corner tt_cold --samples 0``
+   * - clamp_edge
+     - tt_hot
+     - ``step_max_v`` = 1.645, ``step_10us_v`` = 1.449, ``step_end_v`` = 1.645, ``ramp_max_v`` = 1.645, ``ramp_40us_v`` = 1.509, ``ramp_end_v`` = 1.645 (schematic)
+     - Works.
+     - ``signoff sim bench/crossing.toml clamp_edge --corner tt_hot --samples 0``
+   * - clamp_loop
+     - ss_hot
+     - ``pm_deg`` = 93.8, ``vclamp_v`` = 1.566, ``iclamp_ua`` = 5.18 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner ss_hot --samples 0``
+   * - clamp_loop
+     - ff_cold
+     - ``pm_deg`` = 92.6, ``vclamp_v`` = 1.715, ``iclamp_ua`` = 4.95 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner ff_cold --samples 0``
+   * - clamp_loop
+     - tt_cold
+     - ``pm_deg`` = 94.2, ``vclamp_v`` = 1.645, ``iclamp_ua`` = 5.06 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner tt_cold --samples 0``
+   * - clamp_loop
+     - tt_hot
+     - ``pm_deg`` = 94.3, ``vclamp_v`` = 1.647, ``iclamp_ua`` = 5.06 (schematic)
+     - Meets the row of at least 45 deg.
+     - ``signoff sim bench/crossing.toml clamp_loop --corner tt_hot --samples 0``
+   * - pgood
+     - tt_cold
+     - ``vrise_v`` = 1.367, 1.321 to 1.391 V over 20 seeds, ``hyst_mv`` = 227.1, ``vfall_v`` = 1.086 to 1.166 V over 20 seeds (schematic, run on 381ec5d)
+     - Misses the rise of at most 1.35 V, as at ff_cold (pending, design note "PGOOD's rise at the ends of the temperature range").
+     - ``signoff sim signoff/rigstart.toml pgood --corner tt --at temp=0``
+   * - pgood
+     - tt_hot
+     - ``vrise_v`` = 1.140, 1.089 to 1.171 V over 20 seeds, ``hyst_mv`` = 294.3, ``vfall_v`` = 0.800 to 0.880 V over 20 seeds (schematic, run on 381ec5d)
+     - Meets the rise and hysteresis rows. The fall is below the 0.90 V of the own row ``pgood_fall``, which CI holds at tt, ss_cold and ff_hot.
+     - ``signoff sim signoff/rigstart.toml pgood --corner tt --at temp=70``

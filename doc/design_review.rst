@@ -242,6 +242,11 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - blocker
      - The whole-circuit benches use the trapezoidal rule with a 10 ns step limit (trtol 20), from the reference below.
      - ``make step-reference`` (60 us from zero charge at 150 mV and 0.1 uA), section Step limit.
+   * - T1
+     - VOUT peaked at 2.20 V (ff, 0 C) and PGOOD rose at 0.98 V (ss, 70 C), as the threshold difference fell.
+     - blocker
+     - The clamp's pair spans two drops with a ptat density ratio. Detector open.
+     - ``clamp_cold``, ``vout_1u_hot``, ``pgood_rise_hot``, ``pgood_rise_cold``.
 
 Step limit
 ----------
