@@ -49,6 +49,8 @@ The four coils are outside the IP: L1A and L1B of 10 uH, L2A and L2B of 40 uH, e
 
 Below about 0.6 V of VOUT the logic cannot switch, every bypass gate stays low and the pump runs 13 stages. The detector holds PGOOD low from zero charge, which keeps the FSM in reset with its clock gate closed. When PGOOD rises, the reset is released through a two-flop synchroniser and the FSM waits one settling window of 256 clocks before it samples VOUT into hold A. It then steps the tap down by two stages, waits another window, samples into hold B and strobes the comparator. A trial is kept only when it beats the reference by the acceptance margin of 1.2 to 1.35 %, so taps that the clamp holds level keep the longer pump, and it is checked every 4 us and abandoned at once when VOUT falls 2.8 to 3.5 % below the reference. After the final tap has had one more window, LOCK rises, TAP holds the code and the clock gate closes. A fall of PGOOD resets the FSM to 13 stages, and it calibrates again after the next rise.
 
+The shunt clamp compares two of its 20 divider drops with the threshold difference of nfet_01v8 and nfet_01v8_lvt plus a term that rises with temperature, so its level moves less than 8 mV from 0 to 70 C. It conducts 1 uA at 1.55 to 1.56 V with slow transistors, 1.64 V with typical and 1.71 V with fast ones, and 10 uA about 15 mV higher (`clamp_iv` at every crossing of process and temperature, `signoff sim` on bba08e9). The detector's thresholds still follow the temperature, and its rise leaves the specified band at the ends of the range (see below).
+
 ## Electrical characteristics
 
 Source: extracted means the pump's layout extracted by Magic (capacitance only) with every other block as its schematic; schematic means the blocks' schematics; model means the Verilog-A model of the pump with parameters from block simulations at the same corner. Co-simulated figures run the FSM's core in Icarus inside ngspice with its port buffers on transistors. Every figure below comes from the CI run of 508c8b2 (`signoff run signoff/rigstart.toml` and, for the pump, `signoff/pump.toml`), unless its run is named.
@@ -75,6 +77,19 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
 
 The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks: at tt within 1 mV above PGOOD's crossing at 3.5 and 5 uA, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Wherever a tap locks, the locked VOUT is 98.12 % or more of the best tap's at tt, 99.05 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
+
+### Ends of the temperature range
+
+The table above holds tt at 27 C, ss at 0 C and ff at 70 C. The rows below run the same benches at the other ends of the 0 to 70 C range, ss with R and C high and ff with R and C low, as at those corners. Runs are `signoff sim` on the commit named (document Corner crossings, section Ends of the temperature range).
+
+| Parameter | Condition | ss, 70 C | tt, 0 C | tt, 70 C | ff, 0 C | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Highest VOUT on any tap | 300 mV, 0.1 uA | 1.681 V (0bafcf8) | 1.757 V (0bafcf8) | 1.767 V (bba08e9) | 1.838 V (0bafcf8) | at most 1.95 V | extracted |
+| VOUT, tap locked | 200 mV, 1 uA | 1.5628 V (fefc4d4) | 1.6273 V (8d7fd07) | 1.6454 V (8d7fd07) | 1.6906 V (bba08e9) | at least 1.4 V | extracted, co-simulated |
+| PGOOD rising threshold | nominal; 20 seeds | 1.029 V; 0.977 to 1.061 V (missed) | 1.367 V; 1.321 to 1.391 V (missed) | 1.140 V; 1.089 to 1.171 V | 1.481 V; 1.433 to 1.491 V (missed) | 1.0 to 1.35 V | schematic (381ec5d) |
+| PGOOD hysteresis | nominal; 20 seeds | 304 mV; 268 to 330 mV | 227 mV; 216 to 240 mV | 294 mV; 285 to 302 mV | 217 mV; 196 to 228 mV | at least 50 mV | schematic (381ec5d) |
+
+The detector trips on a threshold difference that falls with temperature, so its rise leaves the band at the cold end with typical and fast transistors and at the hot end with slow ones. This is open in `signoff/pending` (design note "PGOOD's rise at the ends of the temperature range").
 
 ## Calibration
 
