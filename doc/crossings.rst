@@ -334,3 +334,50 @@ The specification's range of 0 to 70 C crosses each process at both ends. ss_hot
      - ``vrise_v`` = 1.140, 1.089 to 1.171 V over 20 seeds, ``hyst_mv`` = 294.3, ``vfall_v`` = 0.800 to 0.880 V over 20 seeds (schematic, run on 381ec5d)
      - Meets the rise and hysteresis rows. The fall is below the 0.90 V of the own row ``pgood_fall``, which CI holds at tt, ss_cold and ff_hot.
      - ``signoff sim signoff/rigstart.toml pgood --corner tt --at temp=70``
+   * - clamp_taps
+     - ss_hot
+     - ``vout_max_v`` = 1.681, 13 stages settled at 1.5655 V (extracted pump, run on 0bafcf8)
+     - Meets the row of at most 1.95 V.
+     - ``signoff sim signoff/rigstart.toml clamp_taps --corner ss_cold --at temp=70 --samples 0``
+   * - clamp_taps
+     - tt_cold
+     - ``vout_max_v`` = 1.757, 13 stages settled at 1.6327 V (extracted pump, run on 0bafcf8)
+     - Meets the row of at most 1.95 V (``clamp_cold`` in CI).
+     - ``signoff sim signoff/rigstart.toml clamp_taps --corner tt --at temp=0 --samples 0``
+   * - clamp_taps
+     - tt_hot
+     - ``vout_max_v`` = 1.767, 13 stages settled at 1.6476 V, ``drift_13_mv`` = 0.00 (extracted pump)
+     - Meets the row of at most 1.95 V.
+     - ``signoff sim signoff/rigstart.toml clamp_taps --corner tt --at temp=70 --at vdd=0.3 --at iload=1e-7 --samples 0``
+   * - clamp_taps
+     - ff_cold
+     - ``vout_max_v`` = 1.838, 13 stages settled at 1.7088 V (extracted pump, run on 0bafcf8)
+     - Meets the row of at most 1.95 V (``clamp_cold`` in CI).
+     - ``signoff sim signoff/rigstart.toml clamp_taps --corner ff_hot --at temp=0 --samples 0``
+   * - system
+     - ss_hot
+     - ``vout_v`` = 1.5628, tap 3, ``t_pgood_us`` = 88.76, ``t_lock_us`` = 882.25, clamp 4.01 uA, no PGOOD fall (200 mV, 1 uA, no load step; extracted pump, co-simulated FSM; run on fefc4d4)
+     - Meets the row of at least 1.4 V (``vout_1u_hot`` in CI).
+     - ``signoff sim signoff/rigstart.toml system --corner ss_cold --at temp=70 --at vdd=0.2 --at iload=1e-6 --at istep=0``
+   * - system
+     - tt_cold
+     - ``vout_v`` = 1.6273, tap 3, ``t_pgood_us`` = 69.52, ``cal_share_pct`` = 100.07, no PGOOD fall (same conditions, run on 8d7fd07)
+     - Meets the row of at least 1.4 V.
+     - ``signoff sim signoff/rigstart.toml system --corner tt --at temp=0 --at vdd=0.2 --at iload=1e-6 --at istep=0 --samples 0``
+   * - system
+     - tt_hot
+     - ``vout_v`` = 1.6454, tap 3, ``t_pgood_us`` = 67.12, ``cal_share_pct`` = 100.20, no PGOOD fall (same conditions, run on 8d7fd07)
+     - Meets the row of at least 1.4 V.
+     - ``signoff sim signoff/rigstart.toml system --corner tt --at temp=70 --at vdd=0.2 --at iload=1e-6 --at istep=0 --samples 0``
+   * - system
+     - ff_cold
+     - ``vout_v`` = 1.6906, tap 3, ``t_pgood_us`` = 54.67, ``cal_share_pct`` = 100.63, no PGOOD fall (same conditions, run on bba08e9)
+     - Meets the row of at least 1.4 V.
+     - ``signoff sim signoff/rigstart.toml system --corner ff_hot --at temp=0 --at vdd=0.2 --at iload=1e-6 --at istep=0 --samples 0``
+   * - system
+     - ss_hot
+     - ``vout_v`` = 1.5554, tap 3, ``t_pgood_us`` = 172.90, ``cal_share_pct`` = 100.55, no PGOOD fall (150 mV, 0.1 uA, run on bba08e9)
+     - Meets the weak end's rows (no fall, at least 97 %).
+     - ``signoff sim signoff/rigstart.toml system --corner ss_cold --at temp=70 --at vdd=0.15 --at iload=1e-7 --at istep=0``
+
+The weak end (150 mV, 0.1 uA) at ss_cold and ff_hot and the strong end (300 mV, 5 uA) at ss_cold were also run by hand on bba08e9 with the same commands as ``make cases``: no PGOOD fall, and 100.27 % and 101.52 % of the best window's VOUT at the weak end. The strong end's share was not printed before the run was stopped for CPU. The rows at the temperature ends were not run with mismatch, except PGOOD's 20 seeds. ``clamp_taps`` was not run with ss or ff transistors at 27 C, and the whole circuit was not run at 300 mV at the temperature ends.

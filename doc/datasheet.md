@@ -53,30 +53,30 @@ The shunt clamp compares two of its 20 divider drops with the threshold differen
 
 ## Electrical characteristics
 
-Source: extracted means the pump's layout extracted by Magic (capacitance only) with every other block as its schematic; schematic means the blocks' schematics; model means the Verilog-A model of the pump with parameters from block simulations at the same corner. Co-simulated figures run the FSM's core in Icarus inside ngspice with its port buffers on transistors. Every figure below comes from the CI run of 508c8b2 (`signoff run signoff/rigstart.toml` and, for the pump, `signoff/pump.toml`), unless its run is named.
+Source: extracted means the pump's layout extracted by Magic (capacitance only) with every other block as its schematic; schematic means the blocks' schematics; model means the Verilog-A model of the pump with parameters from block simulations at the same corner. Co-simulated figures run the FSM's core in Icarus inside ngspice with its port buffers on transistors. Every figure below comes from the CI run of 6112646 (`signoff run signoff/rigstart.toml` and, for the pump, `signoff/pump.toml`), unless its run is named.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
 | Oscillator start, least VIN | pump of 13 stages, 20 pF and 1 uA | 86.7 mV | 129.4 mV | 74.7 mV | at most 150 mV | extracted |
-| VOUT, tap locked | 200 mV, 1 uA | 1.7782 V | 1.7214 V | 1.7635 V | at least 1.4 V, 1.5 V at tt | extracted, co-simulated |
-| Locked tap and LOCK time | 200 mV, 1 uA | 3 (13 stages), 852.25 us | 3 (13 stages), 875.25 us | 3 (13 stages), 845.25 us | | extracted, co-simulated |
-| VOUT after a load step to 5 uA | 200 mV | 1.7571 V | 1.6937 V | 1.7305 V | at least 1.4 V (own) | extracted, co-simulated |
-| PGOOD time from zero charge | step to 200 mV, 20 pF and 1 uA | 58.79 us | 81.48 us | 51.92 us | at most 200 us | extracted, co-simulated |
-| Input power | 200 mV, 1 uA | 268.13 uW | | | at most 400 uW | extracted, co-simulated |
-| Efficiency | 200 mV, 1 uA | 0.663 % | | | 2 % (stretch) | extracted, co-simulated |
+| VOUT, tap locked | 200 mV, 1 uA | 1.6419 V | 1.5629 V | 1.7211 V | at least 1.4 V, 1.5 V at tt | extracted, co-simulated |
+| Locked tap and LOCK time | 200 mV, 1 uA | 3 (13 stages), 862.25 us | 3 (13 stages), 890.25 us | 3 (13 stages), 848.25 us | | extracted, co-simulated |
+| VOUT after a load step to 5 uA | 200 mV | 1.6319 V | 1.5490 V | 1.7055 V | at least 1.4 V (own) | extracted, co-simulated |
+| PGOOD time from zero charge | step to 200 mV, 20 pF and 1 uA | 68.35 us | 96.42 us | 55.17 us | at most 200 us | extracted, co-simulated |
+| Input power | 200 mV, 1 uA | 268.64 uW | | | at most 400 uW | extracted, co-simulated |
+| Efficiency | 200 mV, 1 uA | 0.611 % | | | 2 % (stretch) | extracted, co-simulated |
 | PGOOD rising threshold | nominal; 20 seeds | 1.28123 V; 1.238 to 1.308 V | 1.23267 V; 1.187 to 1.264 V | 1.24815 V; 1.199 to 1.271 V | 1.0 to 1.35 V | schematic |
 | PGOOD falling threshold | 20 seeds | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V | at least 0.90 V (own) | schematic |
 | PGOOD hysteresis | nominal; 20 seeds | 249.25 mV; 245 to 269 mV | 258.263 mV; 223 to 271 mV | 238.566 mV; 226 to 251 mV | at least 50 mV | schematic |
-| Highest VOUT on any tap | 300 mV, 0.1 uA | 1.9124 V | 1.8499 V | 1.9028 V | at most 1.95 V | extracted |
-| Clamp loop phase margin | conducting | 89.48 deg | 86.62 deg | 92.12 deg | at least 45 deg | schematic |
-| Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.05 % | 0.0 % | at least 97 % (missed) | model |
+| Highest VOUT on any tap | 300 mV, 0.1 uA | 1.7664 V | 1.6825 V | 1.8432 V | at most 1.95 V | extracted |
+| Clamp loop phase margin | conducting | 94.24 deg | 93.74 deg | 93.34 deg | at least 45 deg | schematic |
+| Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.40 % | 0.0 % | at least 97 % (missed) | model |
 | Model against the extracted pump | 13 stages, 200 mV, 1 uA, no clamp | -3.83 % | -4.29 % | -3.49 % | within 5 % | model and extracted |
 | Monitor decision error | comparator offset (the larger of the worst of 20 seeds and 3 sigma) and ripple at 5 uA, against VOUT at PGOOD's rise | 0.806 % | 0.837 % | 0.826 % | at most 1.2 % (own) | schematic |
 | Weak end, locked VOUT against the best window's | 150 mV, 0.1 uA | | 100.33 % | 101.76 % | at least 97 % (own) | extracted, co-simulated |
 | Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.04 % | | at least 97 % (own) | extracted, co-simulated |
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
 
-The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks: at tt within 1 mV above PGOOD's crossing at 3.5 and 5 uA, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Wherever a tap locks, the locked VOUT is 98.12 % or more of the best tap's at tt, 99.05 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
+The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks: at tt within 1 mV above PGOOD's crossing at 3.5 and 5 uA, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Wherever a tap locks, the locked VOUT is 97.58 % or more of the best tap's at tt, 99.40 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
 
 ### Ends of the temperature range
 
@@ -97,11 +97,11 @@ The settling window is 256 clocks of the 1 MHz clock, at least four slowest time
 
 ## Curves
 
-Start-up at tt, 200 mV, 20 pF and 1 uA, with the load step to 5 uA (extracted pump, co-simulated FSM; CI run of 508c8b2):
+Start-up at tt, 200 mV, 20 pF and 1 uA, with the load step to 5 uA (extracted pump, co-simulated FSM; CI run of 6112646):
 
 ![start-up](startup.png)
 
-Settled VOUT against load on each tap at 150 and 300 mV (model at tt, idle current; crosses: the extracted pump with the clamp at 150 mV and 1 uA in the model bench's transient; CI run of 508c8b2):
+Settled VOUT against load on each tap at 150 and 300 mV (model at tt, idle current; crosses: the extracted pump with the clamp at 150 mV and 1 uA in the model bench's transient; CI run of 6112646):
 
 ![VOUT against load](vout_load.png)
 
@@ -109,7 +109,7 @@ PGOOD's rising and falling thresholds over 20 seeds (schematic; CI run of 508c8b
 
 ![PGOOD thresholds](pgood_seeds.png)
 
-Clamp current against VOUT (schematic, the model bench's block simulation; CI run of 508c8b2):
+Clamp current against VOUT (schematic, the model bench's block simulation; CI run of 6112646):
 
 ![clamp I-V](clamp_iv.png)
 
