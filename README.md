@@ -21,33 +21,37 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 508c8b2 (`bash .ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this 8-core machine: 86.5 minutes, 165.9 CPU-minutes, exit 0), which ended SIGNOFF PASS for the pump and SIGNOFF OPEN for rigstart with only rows on `signoff/pending` failing (calibration and model_pgood_falls) and the three planted faults caught. That run shared the machine with unpinned simulations on the other cores for its first 20 minutes, and its system bench took 35 % more CPU than the same decks in the CI run of 78fcc05 (140.8 CPU-minutes); the design review records the CPU of a rerun. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
+The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 6112646 (`bash .ci/run` on a fresh clone with an empty HOME, on all 8 cores of this machine), which took 61.2 minutes and 374.6 CPU-minutes and exited 1. It ended SIGNOFF PASS for the pump, with pytest's 84 tests passed and the three planted faults caught, and SIGNOFF FAIL for rigstart. Its failures were the rows on `signoff/pending` (calibration, model_pgood_falls and PGOOD's rise at ss 70 C and ff 0 C) and fsm_supply at ss_cold, which ran past its 20-minute time-out on a machine where every simulation took two to three times its earlier CPU. That time-out is now 45 minutes, and the rerun of fsm_supply at ss_cold is in the design review (section CPU). The rows at 0 and 70 C run the same benches with the temperature given in the row, and the other ends of the temperature range are hand runs in the document Corner crossings. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Oscillator start, least VIN (osc_start) | at most 150 mV (stretch 100 mV at tt) | 86.7 mV | 129.4 mV | 74.7 mV |
-| VOUT with the tap locked, 200 mV, 1 uA (vout_1u, vout_nominal; co-simulated) | at least 1.4 V, 1.5 V at tt | 1.778 V | 1.721 V | 1.764 V |
-| Locked tap and LOCK time (co-simulated) | | 3 (13 stages), 852.25 us | 3 (13 stages), 875.25 us | 3 (13 stages), 845.25 us |
-| PGOOD time from zero charge (pgood_time; co-simulated) | at most 200 us | 58.8 us | 81.5 us | 51.9 us |
-| Input power, 200 mV, 1 uA (input_power; co-simulated) | at most 400 uW at tt | 268.1 uW | | |
-| Efficiency, 200 mV, 1 uA (stretch; co-simulated) | at least 2 % at tt | 0.663 % (missed) | | |
-| VOUT after a load step from 1 to 5 uA (own, vout_after_step; co-simulated) | at least 1.4 V | 1.757 V | 1.694 V | 1.731 V |
+| VOUT with the tap locked, 200 mV, 1 uA (vout_1u, vout_nominal; co-simulated) | at least 1.4 V, 1.5 V at tt | 1.642 V | 1.563 V | 1.721 V |
+| Locked tap and LOCK time (co-simulated) | | 3 (13 stages), 862.25 us | 3 (13 stages), 890.25 us | 3 (13 stages), 848.25 us |
+| PGOOD time from zero charge (pgood_time; co-simulated) | at most 200 us | 68.4 us | 96.4 us | 55.2 us |
+| Input power, 200 mV, 1 uA (input_power; co-simulated) | at most 400 uW at tt | 268.6 uW | | |
+| Efficiency, 200 mV, 1 uA (stretch; co-simulated) | at least 2 % at tt | 0.611 % (missed) | | |
+| VOUT after a load step from 1 to 5 uA (own, vout_after_step; co-simulated) | at least 1.4 V | 1.632 V | 1.549 V | 1.706 V |
+| VOUT with the tap locked at 70 C, 200 mV, 1 uA (own, vout_1u_hot; ss at 70 C; co-simulated) | at least 1.4 V | | 1.563 V | |
 | PGOOD falls after its rise, 150 mV, 0.1 uA (own, weak_end_pgood; co-simulated) | at most 0 | | 0 | 0 |
-| Locked VOUT as a share of the best window's, 150 mV, 0.1 uA (own, weak_end_calibration; co-simulated) | at least 97 % | | 100.33 % | 101.76 % |
+| Locked VOUT as a share of the best window's, 150 mV, 0.1 uA (own, weak_end_calibration; co-simulated) | at least 97 % | | 100.27 % | 101.52 % |
 | PGOOD falls after its rise, 300 mV, 5 uA (own, strong_end_pgood; co-simulated) | at most 0 | | 0 | |
-| Locked VOUT as a share of the best window's, 300 mV, 5 uA (own, strong_end_calibration; co-simulated) | at least 97 % | | 100.04 % | |
+| Locked VOUT as a share of the best window's, 300 mV, 5 uA (own, strong_end_calibration; co-simulated) | at least 97 % | | 100.11 % | |
 | PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.238 to 1.308 V | 1.187 to 1.264 V | 1.199 to 1.271 V |
 | PGOOD falling threshold, 20 seeds (own, pgood_fall) | at least 0.90 V | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V |
 | PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 245 to 269 mV | 223 to 271 mV | 226 to 251 mV |
+| PGOOD rising threshold at 70 C (ss) and 0 C (ff), nominal and 20 seeds (own, pgood_rise_hot, pgood_rise_cold) | 1.0 to 1.35 V | | 0.977 to 1.061 V (missed) | 1.433 to 1.491 V (missed) |
+| PGOOD hysteresis at 70 C (ss) and 0 C (ff), nominal and 20 seeds (own, pgood_hysteresis_hot, pgood_hysteresis_cold) | at least 50 mV | | 268 to 330 mV | 196 to 228 mV |
 | PGOOD edges per crossing under 230 mV of ripple (own) | at most 1 | 1 | 1 | 1 |
 | PGOOD rise after a dip against the first rise (own) | within 10 mV | -4.8 mV | 0.7 mV | 1.2 mV |
-| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.912 V | 1.850 V | 1.903 V |
-| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | 0.00 mV | -0.05 mV | 0.22 mV |
-| Clamp loop phase margin (clamp_stability) | at least 45 deg | 89.5 deg | 86.6 deg | 92.1 deg |
-| Calibration: least locked VOUT against the best tap's, 150 to 300 mV, 0.1 to 5 uA (calibration; model) | at least 97 % | 0 % (missed) | 99.05 % | 0 % (missed) |
-| Search points where PGOOD falls while calibrating (own, model_pgood_falls; model) | at most 0 | 4 (missed) | 0 | 7 (missed) |
+| Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.766 V | 1.683 V | 1.843 V |
+| Highest VOUT on any tap at 0 C, 300 mV, 0.1 uA (own, clamp_cold; tt and ff at 0 C) | at most 1.95 V | 1.757 V | | 1.838 V |
+| 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | -0.09 mV | -0.01 mV | -0.38 mV |
+| Clamp loop phase margin (clamp_stability) | at least 45 deg | 94.2 deg | 93.7 deg | 93.3 deg |
+| Calibration: least locked VOUT against the best tap's, 150 to 300 mV, 0.1 to 5 uA (calibration; model) | at least 97 % | 0 % (missed) | 99.40 % | 0 % (missed) |
+| Search points where PGOOD falls while calibrating (own, model_pgood_falls; model) | at most 0 | 4 (missed) | 0 | 8 (missed) |
 | Model against the extracted pump, 13 stages, 200 mV, 1 uA, no clamp (model_agreement) | within 5 % | -3.83 % | -4.29 % | -3.49 % |
-| Model against the extracted pump with the clamp (own, model_agreement_clamp) | within 5 % | -0.11 % | -0.06 % | -0.58 % |
+| Model against the extracted pump with the clamp (own, model_agreement_clamp) | within 5 % | 0.41 % | 0.62 % | -0.19 % |
 | FSM bench's table against the model's points at the corner (own, fsm_table_unmatched, fsm_table_drift) | 0 points, at most 2 mV | 0, 0.0 mV | 0, 0.0 mV | 0, 0.0 mV |
 | Monitor decision error against VOUT at PGOOD's rise (own, decision_error) | at most 1.2 % | 0.806 % | 0.837 % | 0.826 % |
 | FSM netlist on transistors against the RTL, clock by clock (own, fsm_supply) | 0 failures | 0 at 1.5 V | 0 at 0.86 V | 0 at 1.95 V |
@@ -56,7 +60,7 @@ The limits are the specification's. Rows marked (own) are the project's own. Eve
 | FSM routing violations (fsm_route) and netlist equivalence (own, fsm_equivalence) | 0 | 0 and 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-Wherever the model's search locks, the locked VOUT is 98.12 / 99.05 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (cal_ratio_locked_min_pct). The calibration row misses because the search, which bisects PGOOD's crossing at every load and draws the FSM's current as measured at the corner, finds points where PGOOD cycles and no tap locks: at tt four points within 1 mV above the crossing at 3.5 and 5 uA, and at ff_hot seven points where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Two co-simulated whole-circuit runs at ff_hot points locked with no fall (design note "Pump model: the knee at ff_hot", design review section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
+Wherever the model's search locks, the locked VOUT is 97.58 / 99.40 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (cal_ratio_locked_min_pct). The calibration row misses because the search, which bisects PGOOD's crossing at every load and draws the FSM's current as measured at the corner, finds points where PGOOD cycles and no tap locks, four at tt and eight at ff_hot. With the earlier clamp these were points within 1 mV above the crossing at 3.5 and 5 uA at tt, and at ff_hot points where the model's 13-stage VOUT falls off a fold that the extracted pump does not have; where the points of this run lie was not read out. Two co-simulated whole-circuit runs at ff_hot points locked with no fall (design note "Pump model: the knee at ff_hot", design review section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
 
 ## Running it
 

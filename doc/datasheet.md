@@ -72,8 +72,8 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.40 % | 0.0 % | at least 97 % (missed) | model |
 | Model against the extracted pump | 13 stages, 200 mV, 1 uA, no clamp | -3.83 % | -4.29 % | -3.49 % | within 5 % | model and extracted |
 | Monitor decision error | comparator offset (the larger of the worst of 20 seeds and 3 sigma) and ripple at 5 uA, against VOUT at PGOOD's rise | 0.806 % | 0.837 % | 0.826 % | at most 1.2 % (own) | schematic |
-| Weak end, locked VOUT against the best window's | 150 mV, 0.1 uA | | 100.33 % | 101.76 % | at least 97 % (own) | extracted, co-simulated |
-| Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.04 % | | at least 97 % (own) | extracted, co-simulated |
+| Weak end, locked VOUT against the best window's | 150 mV, 0.1 uA | | 100.27 % | 101.52 % | at least 97 % (own) | extracted, co-simulated |
+| Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.11 % | | at least 97 % (own) | extracted, co-simulated |
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
 
 The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks: at tt within 1 mV above PGOOD's crossing at 3.5 and 5 uA, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Wherever a tap locks, the locked VOUT is 97.58 % or more of the best tap's at tt, 99.40 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
