@@ -510,6 +510,6 @@ The CI run of c348862 on a fresh clone with an empty HOME, ``taskset -c 0,1 bash
 The CI run of 508c8b2 in the same way took 86.5 minutes and 165.9 CPU-minutes (9844 s user, 112 s system), exit 0, over the 160 CPU-minutes: pytest 84 passed, SIGNOFF PASS for the pump, and SIGNOFF OPEN for rigstart (calibration and model_pgood_falls open on ``signoff/pending``, 3 of 3 planted faults caught). The model bench took 473.5 / 480.3 / 451.9 s at tt / ss_cold / ff_hot (its own ``model_cpu_s``), against 300.7 / 310.6 / 313.9 s in the CI run of 78fcc05, which the FSM current run, the MIM run and the crossing bisection account for. Unpinned simulations ran on the machine's other cores for its first 20 minutes, and its system transients read 740 / 750 / 731 s against 533 / 583 / 543 s for the same decks in the CI run of 78fcc05.
 The CI run of 80b1e6a (docs and an outside-CI bench changed since 508c8b2) in the same way, with nothing else heavy on the machine, took 84.0 minutes and 162.0 CPU-minutes (9599 s user, 119 s system), exit 0, with the same verdicts; its model bench took 439.3 / 431.1 / 418.0 s and its system transients 612 / 768 / 710 s, so the CI stays over 160 CPU-minutes (pending ``ci_cpu``).
 
-The CI run of 6112646 (the rows at 0 and 70 C added, the clamp compensated) was first started pinned to 2 cores and stopped after 48 minutes, when it had reached only the first system runs, because every simulation on the machine took two to three times its CPU of earlier runs (the system bench 1734 / 1746 / 1788 s at tt / ss_cold / ff_hot, against 612 / 768 / 710 s in the CI run of 80b1e6a). It was then run on all 8 cores: 61.2 minutes and 374.6 CPU-minutes (22284 s user, 192 s system), exit 1. pytest passed 84 tests, the pump ended SIGNOFF PASS, the three planted faults were caught, and rigstart ended SIGNOFF FAIL on the rows of ``signoff/pending`` and on fsm_supply at ss_cold, which ran past its 20-minute time-out (tt and ff_hot took 257 and 313 CPU-seconds there, against 124 and 87). The time-out is now 45 minutes. A rerun of fsm_supply at ss_cold alone (``signoff sim`` on 6112646 after the CI, nothing else running) gave 0 failures in 816 CPU-seconds, against 434 in the CI run of 517ab68.
+The CI run of 6112646 (the rows at 0 and 70 C added, the clamp compensated) was first started pinned to 2 cores and stopped after 48 minutes, when it had reached only the first system runs, because every simulation on the machine took two to three times its CPU of earlier runs (the system bench 1734 / 1746 / 1788 s at tt / ss_cold / ff_hot, against 612 / 768 / 710 s in the CI run of 80b1e6a). It was then run on all 8 cores: 61.2 minutes and 374.6 CPU-minutes (22284 s user, 192 s system), exit 1. pytest passed 84 tests, the pump ended SIGNOFF PASS, the three planted faults were caught, and rigstart ended SIGNOFF FAIL on the rows of ``signoff/pending`` and on fsm_supply at ss_cold, which ran past its 20-minute time-out (tt and ff_hot took 257 and 313 CPU-seconds there, against 124 and 87). The time-out is now 45 minutes. A rerun of fsm_supply at ss_cold alone (``signoff sim`` on a24fa21 after the CI, nothing else running) gave 0 failures in 816 CPU-seconds, against 434 in the CI run of 517ab68.
 
 The co-simulated system bench misses its 12 CPU-minutes at tt, where the calibration tries three taps and runs 1.54 ms, and by a little at ss_cold and ff_hot; the strong end's case run misses its 10 by 1.1 (design note "System bench step limit", section on the cost). The whole circuit with the FSM on transistors took 2991 CPU-seconds at tt for 1.12 ms.
