@@ -380,4 +380,4 @@ The specification's range of 0 to 70 C crosses each process at both ends. ss_hot
      - Meets the weak end's rows (no fall, at least 97 %).
      - ``signoff sim signoff/rigstart.toml system --corner ss_cold --at temp=70 --at vdd=0.15 --at iload=1e-7 --at istep=0``
 
-The weak end (150 mV, 0.1 uA) at ss_cold and ff_hot and the strong end (300 mV, 5 uA) at ss_cold were also run by hand on bba08e9 with the same commands as ``make cases``: no PGOOD fall, and 100.27 % and 101.52 % of the best window's VOUT at the weak end. The strong end's share was not printed before the run was stopped for CPU. The rows at the temperature ends were not run with mismatch, except PGOOD's 20 seeds. ``clamp_taps`` was not run with ss or ff transistors at 27 C, and the whole circuit was not run at 300 mV at the temperature ends.
+The weak end (150 mV, 0.1 uA) at ss_cold and ff_hot and the strong end (300 mV, 5 uA) at ss_cold were also run by hand on bba08e9 with the same commands as ``make cases``: no PGOOD fall, and 100.27 % and 101.52 % of the best window's VOUT at the weak end. The strong end's hand run was stopped for CPU before its share was printed; the CI run of 6112646 reads 100.11 % there, with no PGOOD fall. The rows at the temperature ends were not run with mismatch, except PGOOD's 20 seeds. ``clamp_taps`` was not run with ss or ff transistors at 27 C, and the whole circuit was not run at 300 mV at the temperature ends.

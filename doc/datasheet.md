@@ -76,7 +76,7 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.11 % | | at least 97 % (own) | extracted, co-simulated |
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
 
-The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks: at tt within 1 mV above PGOOD's crossing at 3.5 and 5 uA, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have. Wherever a tap locks, the locked VOUT is 97.58 % or more of the best tap's at tt, 99.40 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
+The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks, four at tt and eight at ff_hot. With the earlier clamp these lay within 1 mV above PGOOD's crossing at 3.5 and 5 uA at tt, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have; where the points of this run lie was not read out. Wherever a tap locks, the locked VOUT is 97.58 % or more of the best tap's at tt, 99.40 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
 
 ### Ends of the temperature range
 
