@@ -1,6 +1,6 @@
 # rigstart
 
-rigstart is a cold-start step-up converter IP in SKY130 for a wearable sensor chip fed by a body-worn thermoelectric generator. From a 100 to 300 mV source behind 2 ohm it builds a boosted rail VOUT of 1.5 V nominal, and at least 1.4 V at every corner, at 1 uA. It needs nothing but the generator to reach power-good.
+rigstart is a cold-start step-up converter IP in SKY130 for a wearable sensor chip fed by a body-worn thermoelectric generator. From a 100 to 300 mV source behind 2 ohm it builds a boosted rail VOUT of 1.5 V nominal, and at least 1.4 V at every corner at 1 uA from 200 mV. It needs nothing but the generator to reach power-good.
 
 An enhanced swing ring oscillator of two native NMOS stages and off-core coils clocks a 13-stage Dickson pump of native NMOS diodes and MIM capacitors. A power-good detector, a shunt clamp, a sample-and-compare monitor and a calibration FSM run from VOUT. After power-good the FSM hill-climbs over the pump taps (13, 11, 9 or 7 stages), locks the one that gives the highest VOUT and gates its own clock. A trial tap is accepted only when it beats the reference by a margin of 1.2 to 1.35 %, so that taps which the clamp holds level keep the longer pump, and it is checked every 4 us and abandoned at once when VOUT falls 2.8 to 3.5 % below the reference. The FSM's state runs on every second clock edge, and a short build of it (4-clock windows) keeps its sequence on transistors at 0.86 V at ss and 0 C.
 
@@ -37,13 +37,13 @@ The limits are the specification's. Rows marked (own) are the project's own. Eve
 | Locked VOUT as a share of the best window's, 150 mV, 0.1 uA (own, weak_end_calibration; co-simulated) | at least 97 % | | 100.27 % | 101.52 % |
 | PGOOD falls after its rise, 300 mV, 5 uA (own, strong_end_pgood; co-simulated) | at most 0 | | 0 | |
 | Locked VOUT as a share of the best window's, 300 mV, 5 uA (own, strong_end_calibration; co-simulated) | at least 97 % | | 100.11 % | |
-| PGOOD rising threshold, nominal and 20 seeds | 1.0 to 1.35 V | 1.238 to 1.308 V | 1.187 to 1.264 V | 1.199 to 1.271 V |
-| PGOOD falling threshold, 20 seeds (own, pgood_fall) | at least 0.90 V | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V |
-| PGOOD hysteresis, nominal and 20 seeds | at least 50 mV | 245 to 269 mV | 223 to 271 mV | 226 to 251 mV |
-| PGOOD rising threshold at 70 C (ss) and 0 C (ff), nominal and 20 seeds (own, pgood_rise_hot, pgood_rise_cold) | 1.0 to 1.35 V | | 0.977 to 1.061 V (missed) | 1.433 to 1.491 V (missed) |
-| PGOOD hysteresis at 70 C (ss) and 0 C (ff), nominal and 20 seeds (own, pgood_hysteresis_hot, pgood_hysteresis_cold) | at least 50 mV | | 268 to 330 mV | 196 to 228 mV |
-| PGOOD edges per crossing under 230 mV of ripple (own) | at most 1 | 1 | 1 | 1 |
-| PGOOD rise after a dip against the first rise (own) | within 10 mV | -4.8 mV | 0.7 mV | 1.2 mV |
+| PGOOD rising threshold, 0.2 V/ms ramp, nominal and 20 seeds | 1.0 to 1.35 V | 1.238 to 1.308 V | 1.187 to 1.264 V | 1.199 to 1.271 V |
+| PGOOD falling threshold, 0.2 V/ms ramp, 20 seeds (own, pgood_fall) | at least 0.90 V | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V |
+| PGOOD hysteresis, 0.2 V/ms ramp, nominal and 20 seeds | at least 50 mV | 245 to 269 mV | 223 to 271 mV | 226 to 251 mV |
+| PGOOD rising threshold at 70 C (ss) and 0 C (ff), 0.2 V/ms ramp, nominal and 20 seeds (own, pgood_rise_hot, pgood_rise_cold) | 1.0 to 1.35 V | | 0.977 to 1.061 V (missed) | 1.433 to 1.491 V (missed) |
+| PGOOD hysteresis at 70 C (ss) and 0 C (ff), 0.2 V/ms ramp, nominal and 20 seeds (own, pgood_hysteresis_hot, pgood_hysteresis_cold) | at least 50 mV | | 268 to 330 mV | 196 to 228 mV |
+| PGOOD edges per crossing under 230 mV of ripple, 0.5 V/ms ramp (own) | at most 1 | 1 | 1 | 1 |
+| PGOOD rise after a dip against the first rise, 0.5 V/ms ramp (own) | within 10 mV | -4.8 mV | 0.7 mV | 1.2 mV |
 | Highest VOUT on any tap, 300 mV, 0.1 uA (clamp) | at most 1.95 V | 1.766 V | 1.683 V | 1.843 V |
 | Highest VOUT on any tap at 0 C, 300 mV, 0.1 uA (own, clamp_cold; tt and ff at 0 C) | at most 1.95 V | 1.757 V | | 1.838 V |
 | 13-stage drift at the end of the clamp_taps hold (own) | within 1 mV | -0.09 mV | -0.01 mV | -0.38 mV |

@@ -64,9 +64,9 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | PGOOD time from zero charge | step to 200 mV, 20 pF and 1 uA | 68.35 us | 96.42 us | 55.17 us | at most 200 us | extracted, co-simulated |
 | Input power | 200 mV, 1 uA | 268.64 uW | | | at most 400 uW | extracted, co-simulated |
 | Efficiency | 200 mV, 1 uA | 0.611 % | | | 2 % (stretch) | extracted, co-simulated |
-| PGOOD rising threshold | nominal; 20 seeds | 1.28123 V; 1.238 to 1.308 V | 1.23267 V; 1.187 to 1.264 V | 1.24815 V; 1.199 to 1.271 V | 1.0 to 1.35 V | schematic |
-| PGOOD falling threshold | 20 seeds | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V | at least 0.90 V (own) | schematic |
-| PGOOD hysteresis | nominal; 20 seeds | 249.25 mV; 245 to 269 mV | 258.263 mV; 223 to 271 mV | 238.566 mV; 226 to 251 mV | at least 50 mV | schematic |
+| PGOOD rising threshold | 0.2 V/ms ramp; nominal; 20 seeds | 1.28123 V; 1.238 to 1.308 V | 1.23267 V; 1.187 to 1.264 V | 1.24815 V; 1.199 to 1.271 V | 1.0 to 1.35 V | schematic |
+| PGOOD falling threshold | 0.2 V/ms ramp; 20 seeds | 0.971 to 1.061 V | 0.939 to 1.009 V | 0.949 to 1.038 V | at least 0.90 V (own) | schematic |
+| PGOOD hysteresis | 0.2 V/ms ramp; nominal; 20 seeds | 249.25 mV; 245 to 269 mV | 258.263 mV; 223 to 271 mV | 238.566 mV; 226 to 251 mV | at least 50 mV | schematic |
 | Highest VOUT on any tap | 300 mV, 0.1 uA | 1.7664 V | 1.6825 V | 1.8432 V | at most 1.95 V | extracted |
 | Clamp loop phase margin | conducting | 94.24 deg | 93.74 deg | 93.34 deg | at least 45 deg | schematic |
 | Calibration, least locked VOUT against the best tap's | 150 to 300 mV, 0.1 to 5 uA, where PGOOD rises | 0.0 % | 99.40 % | 0.0 % | at least 97 % (missed) | model |
@@ -75,6 +75,8 @@ Source: extracted means the pump's layout extracted by Magic (capacitance only) 
 | Weak end, locked VOUT against the best window's | 150 mV, 0.1 uA | | 100.27 % | 101.52 % | at least 97 % (own) | extracted, co-simulated |
 | Strong end, locked VOUT against the best window's | 300 mV, 5 uA | | 100.11 % | | at least 97 % (own) | extracted, co-simulated |
 | FSM setup and hold slack | slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) Liberty, 5 % derate | 7.801 ns and 0.15 ns | | | at least 0 ns | routed netlist |
+
+The PGOOD rows hold on the pgood bench's 0.2 V/ms ramp through 10 kohm. The detector lags VOUT, so on a slower ramp PGOOD falls higher, with less hysteresis, and may rise lower, and on a faster ramp the reverse: at ss_cold (nominal) it rises at 1.233 V and falls at 0.974 V on 0.2 V/ms (258 mV of hysteresis), rises at 1.233 V and falls at 1.032 V on 0.05 V/ms (201 mV), and rises at 1.295 V and falls at 0.810 V on 1 V/ms (485 mV); at ss and 70 C it rises at 1.029 V on 0.2 V/ms and at 0.984 V, below the specified 1.0 V, on 0.05 V/ms, and on 1 V/ms it does not fall above 0.6 V (`signoff sim signoff/rigstart.toml pgood --corner ss_cold --samples 0` with `--at rate=200,50` and `--at rate=1000` on 2e5e5d1).
 
 The calibration row misses because the model's search finds points where PGOOD cycles and no tap locks, four at tt and eight at ff_hot. With the earlier clamp these lay within 1 mV above PGOOD's crossing at 3.5 and 5 uA at tt, and at ff_hot where the model's 13-stage VOUT falls off a fold that the extracted pump does not have; where the points of this run lie was not read out. Wherever a tap locks, the locked VOUT is 97.58 % or more of the best tap's at tt, 99.40 % at ss_cold and 100 % at ff_hot. Two whole-circuit runs at ff_hot points where the model cycles locked 13 stages with no fall. The reasons are given in the design review (section Pump model), the design note "Pump model: the knee at ff_hot" and `signoff/pending`.
 
@@ -86,10 +88,10 @@ The table above holds tt at 27 C, ss at 0 C and ff at 70 C. The rows below run t
 |---|---|---|---|---|---|---|---|
 | Highest VOUT on any tap | 300 mV, 0.1 uA | 1.681 V (0bafcf8) | 1.757 V (0bafcf8) | 1.767 V (bba08e9) | 1.838 V (0bafcf8) | at most 1.95 V | extracted |
 | VOUT, tap locked | 200 mV, 1 uA | 1.5628 V (fefc4d4) | 1.6273 V (8d7fd07) | 1.6454 V (8d7fd07) | 1.6906 V (bba08e9) | at least 1.4 V | extracted, co-simulated |
-| PGOOD rising threshold | nominal; 20 seeds | 1.029 V; 0.977 to 1.061 V (missed) | 1.367 V; 1.321 to 1.391 V (missed) | 1.140 V; 1.089 to 1.171 V | 1.481 V; 1.433 to 1.491 V (missed) | 1.0 to 1.35 V | schematic (381ec5d) |
-| PGOOD hysteresis | nominal; 20 seeds | 304 mV; 268 to 330 mV | 227 mV; 216 to 240 mV | 294 mV; 285 to 302 mV | 217 mV; 196 to 228 mV | at least 50 mV | schematic (381ec5d) |
+| PGOOD rising threshold | 0.2 V/ms ramp; nominal; 20 seeds | 1.029 V; 0.977 to 1.061 V (missed) | 1.367 V; 1.321 to 1.391 V (missed) | 1.140 V; 1.089 to 1.171 V | 1.481 V; 1.433 to 1.491 V (missed) | 1.0 to 1.35 V | schematic (381ec5d) |
+| PGOOD hysteresis | 0.2 V/ms ramp; nominal; 20 seeds | 304 mV; 268 to 330 mV | 227 mV; 216 to 240 mV | 294 mV; 285 to 302 mV | 217 mV; 196 to 228 mV | at least 50 mV | schematic (381ec5d) |
 
-The detector trips on a threshold difference that falls with temperature, so its rise leaves the band at the cold end with typical and fast transistors and at the hot end with slow ones. This is open in `signoff/pending` (design note "PGOOD's rise at the ends of the temperature range").
+The detector's lag, described below the table above, applies to these rows too. The detector trips on a threshold difference that falls with temperature, so its rise leaves the band at the cold end with typical and fast transistors and at the hot end with slow ones. This is open in `signoff/pending` (design note "PGOOD's rise at the ends of the temperature range").
 
 ## Calibration
 
@@ -105,7 +107,7 @@ Settled VOUT against load on each tap at 150 and 300 mV (model at tt, idle curre
 
 ![VOUT against load](vout_load.png)
 
-PGOOD's rising and falling thresholds over 20 seeds (schematic; CI run of 508c8b2):
+PGOOD's rising and falling thresholds over 20 seeds (schematic, 0.2 V/ms ramp; CI run of 508c8b2):
 
 ![PGOOD thresholds](pgood_seeds.png)
 
