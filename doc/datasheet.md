@@ -45,6 +45,8 @@ The four coils are outside the IP: L1A and L1B of 10 uH, L2A and L2B of 40 uH, e
 | Start | every node at zero charge |
 | CLK | 1 MHz, swinging from VSS to VOUT |
 
+PGOOD rises only above a least input that grows with the load. At 150 mV with 5 uA, from zero charge, VOUT reaches only 0.116 V in 2 ms at ss_cold and 0.170 V at ss and 70 C, and PGOOD does not rise (system bench, `signoff sim signoff/rigstart.toml system --corner ss_cold --samples 0 --at vdd=0.15 --at iload=5e-6 --at istep=0` on 2e5e5d1).
+
 ## Operation
 
 Below about 0.6 V of VOUT the logic cannot switch, every bypass gate stays low and the pump runs 13 stages. The detector holds PGOOD low from zero charge, which keeps the FSM in reset with its clock gate closed. When PGOOD rises, the reset is released through a two-flop synchroniser and the FSM waits one settling window of 256 clocks before it samples VOUT into hold A. It then steps the tap down by two stages, waits another window, samples into hold B and strobes the comparator. A trial is kept only when it beats the reference by the acceptance margin of 1.2 to 1.35 %, so taps that the clamp holds level keep the longer pump, and it is checked every 4 us and abandoned at once when VOUT falls 2.8 to 3.5 % below the reference. After the final tap has had one more window, LOCK rises, TAP holds the code and the clock gate closes. A fall of PGOOD resets the FSM to 13 stages, and it calibrates again after the next rise.
