@@ -247,6 +247,11 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - blocker
      - The clamp's pair spans two drops with a ptat density ratio. Detector open.
      - ``clamp_cold``, ``vout_1u_hot``, ``pgood_rise_hot``, ``pgood_rise_cold``.
+   * - T2
+     - PGOOD's thresholds were given without their 0.2 V/ms ramp. The detector lags VOUT: at ss 70 C it rises at 0.984 V on 0.05 V/ms, and at ss_cold it falls at 0.810 V on 1 V/ms.
+     - major
+     - Ramp named in every PGOOD row; lag stated with figures.
+     - ``signoff sim`` of ``pgood`` at 0.05, 0.2 and 1 V/ms; ``pgood_fall_fast`` in ``signoff/pending``.
 
 Step limit
 ----------
