@@ -517,4 +517,6 @@ The CI run of 80b1e6a (docs and an outside-CI bench changed since 508c8b2) in th
 
 The CI run of 6112646 (the rows at 0 and 70 C added, the clamp compensated) was first started pinned to 2 cores and stopped after 48 minutes, when it had reached only the first system runs, because every simulation on the machine took two to three times its CPU of earlier runs (the system bench 1734 / 1746 / 1788 s at tt / ss_cold / ff_hot, against 612 / 768 / 710 s in the CI run of 80b1e6a). It was then run on all 8 cores: 61.2 minutes and 374.6 CPU-minutes (22284 s user, 192 s system), exit 1. pytest passed 84 tests, the pump ended SIGNOFF PASS, the three planted faults were caught, and rigstart ended SIGNOFF FAIL on the rows of ``signoff/pending`` and on fsm_supply at ss_cold, which ran past its 20-minute time-out (tt and ff_hot took 257 and 313 CPU-seconds there, against 124 and 87). The time-out is now 45 minutes. A rerun of fsm_supply at ss_cold alone (``signoff sim`` on a24fa21 after the CI, nothing else running) gave 0 failures in 816 CPU-seconds, against 434 in the CI run of 517ab68.
 
+The CI of 21a2ffb (documents, row reasons and fsm_supply's time-out changed since 6112646) ran twice on fresh clones with an empty HOME, side by side: ``taskset -c 0,1 bash .ci/run`` took 121.0 minutes and 231.9 CPU-minutes (13762 s user, 153 s system), and ``taskset -c 2-7 bash .ci/run`` 55.5 minutes and 267.5 CPU-minutes (15860 s user, 189 s system). Both exited 0: pytest passed 84 tests, the pump ended SIGNOFF PASS, the three planted faults were caught, and rigstart ended SIGNOFF OPEN on the rows of ``signoff/pending``, with the same worst figure in every row in both runs. The system bench's transient took 930 / 843 / 1026 CPU-seconds at tt / ss_cold / ff_hot in the 2-core run. The 2-core run is over the 120 minutes and the 160 CPU-minutes (``ci_cpu``).
+
 The co-simulated system bench misses its 12 CPU-minutes at tt, where the calibration tries three taps and runs 1.54 ms, and by a little at ss_cold and ff_hot; the strong end's case run misses its 10 by 1.1 (design note "System bench step limit", section on the cost). The whole circuit with the FSM on transistors took 2991 CPU-seconds at tt for 1.12 ms.

@@ -21,7 +21,7 @@ An enhanced swing ring oscillator of two native NMOS stages and off-core coils c
 
 ## Results
 
-The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 6112646 (`bash .ci/run` on a fresh clone with an empty HOME, on all 8 cores of this machine), which took 61.2 minutes and 374.6 CPU-minutes and exited 1. It ended SIGNOFF PASS for the pump, with pytest's 84 tests passed and the three planted faults caught, and SIGNOFF FAIL for rigstart. Its failures were the rows on `signoff/pending` (calibration, model_pgood_falls and PGOOD's rise at ss 70 C and ff 0 C) and fsm_supply at ss_cold, which ran past its 20-minute time-out on a machine where every simulation took two to three times its earlier CPU. That time-out is now 45 minutes, and the rerun of fsm_supply at ss_cold is in the design review (section CPU). The rows at 0 and 70 C run the same benches with the temperature given in the row, and the other ends of the temperature range are hand runs in the document Corner crossings. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
+The limits are the specification's. Rows marked (own) are the project's own. Every figure comes from the CI run of commit 6112646 (`bash .ci/run` on a fresh clone with an empty HOME, on all 8 cores of this machine), which took 61.2 minutes and 374.6 CPU-minutes and exited 1. It ended SIGNOFF PASS for the pump, with pytest's 84 tests passed and the three planted faults caught, and SIGNOFF FAIL for rigstart. Its failures were the rows on `signoff/pending` (calibration, model_pgood_falls and PGOOD's rise at ss 70 C and ff 0 C) and fsm_supply at ss_cold, which ran past its 20-minute time-out on a machine where every simulation took two to three times its earlier CPU. That time-out is now 45 minutes. The last whole CI, of 21a2ffb (fresh clone, empty HOME), gave the same worst figure in every row as that run and exited 0 with SIGNOFF OPEN for rigstart, its only failures the rows on `signoff/pending`: pinned to 2 cores it took 121.0 minutes and 231.9 CPU-minutes, over the 120 minutes and 160 CPU-minutes of a 2-core CI (`ci_cpu` in `signoff/pending`), and on six cores 55.5 minutes (design review, section CPU). The rows at 0 and 70 C run the same benches with the temperature given in the row, and the other ends of the temperature range are hand runs in the document Corner crossings. The pump is the extracted netlist (Magic, capacitance only) in pump_drive, osc_start, clamp_taps, the model bench and the system bench, and every other block is the schematic. In the system bench the FSM's core runs in Icarus through d_cosim and its port buffers are transistors (co-simulated rows below). The model rows come from the Verilog-A model with parameters from block simulations in the same bench at each corner. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
