@@ -251,7 +251,7 @@ The landing of the corners and the drawn pump was reviewed again, together with 
      - PGOOD's thresholds were given without their 0.2 V/ms ramp. The detector lags VOUT: at ss 70 C it rises at 0.984 V on 0.05 V/ms, and at ss_cold it falls at 0.810 V on 1 V/ms.
      - major
      - Ramp named in every PGOOD row; lag stated with figures.
-     - ``signoff sim`` of ``pgood`` at 0.05, 0.2 and 1 V/ms; ``pgood_fall_fast`` in ``signoff/pending``.
+     - ``signoff sim`` of ``pgood`` at 0.05, 0.2 and 1 V/ms on 2e5e5d1; ``pgood_fall_fast`` and ``pgood_fall_hot`` in ``signoff/pending``.
 
 Step limit
 ----------

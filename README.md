@@ -60,7 +60,7 @@ The limits are the specification's. Rows marked (own) are the project's own. Eve
 | FSM routing violations (fsm_route) and netlist equivalence (own, fsm_equivalence) | 0 | 0 and 0 | | |
 | Drawn pump, VOUT on 13 stages without clamp, 200 mV, 1 uA (pump_vout) | at least 1.4 V | 9.727 V | 8.978 V | 9.701 V |
 
-The PGOOD thresholds hold on the pgood bench's 0.2 V/ms ramp; the detector lags VOUT, so a slower or faster ramp moves them (datasheet, section Electrical characteristics).
+The PGOOD thresholds hold on the pgood bench's 0.2 V/ms ramp; the detector lags VOUT, so a slower or faster ramp moves them (datasheet, section Electrical characteristics). Above 0 C with slow transistors and at 70 C with typical ones PGOOD falls below the own 0.9 V floor even on that ramp (datasheet, section Ends of the temperature range; `pgood_fall_hot` in `signoff/pending`).
 
 Wherever the model's search locks, the locked VOUT is 97.58 / 99.40 / 100 % or more of the best tap's at tt / ss_cold / ff_hot (cal_ratio_locked_min_pct). The calibration row misses because the search, which bisects PGOOD's crossing at every load and draws the FSM's current as measured at the corner, finds points where PGOOD cycles and no tap locks, four at tt and eight at ff_hot. With the earlier clamp these were points within 1 mV above the crossing at 3.5 and 5 uA at tt, and at ff_hot points where the model's 13-stage VOUT falls off a fold that the extracted pump does not have; where the points of this run lie was not read out. Two co-simulated whole-circuit runs at ff_hot points locked with no fall (design note "Pump model: the knee at ff_hot", design review section Pump model). The release state is SIGNOFF OPEN at best: the rows in `signoff/pending` are open, and no release can be cut while one of them stands.
 

@@ -84,16 +84,17 @@ The calibration row misses because the model's search finds points where PGOOD c
 
 ### Ends of the temperature range
 
-The table above holds tt at 27 C, ss at 0 C and ff at 70 C. The rows below run the same benches at the other ends of the 0 to 70 C range, ss with R and C high and ff with R and C low, as at those corners. Runs are `signoff sim` on the commit named (document Corner crossings, section Ends of the temperature range).
+The table above holds tt at 27 C, ss at 0 C and ff at 70 C. The rows below run the same benches at the other ends of the 0 to 70 C range, ss with R and C high and ff with R and C low, as at those corners. Runs are `signoff sim` on the commit named (document Corner crossings, section Ends of the temperature range), except the falls at ss 70 C and ff 0 C, which are read from the run logs of the 2-core CI run of 21a2ffb.
 
 | Parameter | Condition | ss, 70 C | tt, 0 C | tt, 70 C | ff, 0 C | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Highest VOUT on any tap | 300 mV, 0.1 uA | 1.681 V (0bafcf8) | 1.757 V (0bafcf8) | 1.767 V (bba08e9) | 1.838 V (0bafcf8) | at most 1.95 V | extracted |
 | VOUT, tap locked | 200 mV, 1 uA | 1.5628 V (fefc4d4) | 1.6273 V (8d7fd07) | 1.6454 V (8d7fd07) | 1.6906 V (bba08e9) | at least 1.4 V | extracted, co-simulated |
 | PGOOD rising threshold | 0.2 V/ms ramp; nominal; 20 seeds | 1.029 V; 0.977 to 1.061 V (missed) | 1.367 V; 1.321 to 1.391 V (missed) | 1.140 V; 1.089 to 1.171 V | 1.481 V; 1.433 to 1.491 V (missed) | 1.0 to 1.35 V | schematic (381ec5d) |
+| PGOOD falling threshold | 0.2 V/ms ramp; 20 seeds | 0.696 to 0.741 V (21a2ffb, missed) | 1.086 to 1.166 V (381ec5d) | 0.800 to 0.880 V (381ec5d, missed) | 1.218 to 1.286 V (21a2ffb) | at least 0.90 V (own) | schematic |
 | PGOOD hysteresis | 0.2 V/ms ramp; nominal; 20 seeds | 304 mV; 268 to 330 mV | 227 mV; 216 to 240 mV | 294 mV; 285 to 302 mV | 217 mV; 196 to 228 mV | at least 50 mV | schematic (381ec5d) |
 
-The detector's lag, described below the table above, applies to these rows too. The detector trips on a threshold difference that falls with temperature, so its rise leaves the band at the cold end with typical and fast transistors and at the hot end with slow ones. This is open in `signoff/pending` (design note "PGOOD's rise at the ends of the temperature range").
+The detector's lag, described below the table above, applies to these rows too. The detector trips on a threshold difference that falls with temperature, so its rise leaves the band at the cold end with typical and fast transistors and at the hot end with slow ones. At 70 C it falls below the project's own 0.9 V floor with slow and typical transistors, and with slow transistors at 27 C too (0.840 to 0.887 V, design note "PGOOD's rise at the ends of the temperature range"). Both are open in `signoff/pending` (design notes "PGOOD's rise at the ends of the temperature range" and "PGOOD's thresholds move with the ramp of VOUT").
 
 ## Calibration
 

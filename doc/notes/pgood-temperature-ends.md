@@ -17,6 +17,8 @@ The pgood bench (0.2 V/ms ramp through 10 kohm), `signoff sim signoff/rigstart.t
 
 The specification's band is 1.0 to 1.35 V. The rows pgood_rise_hot_mismatch, pgood_rise_cold and pgood_rise_cold_mismatch run the bench at ss and 70 C and at ff and 0 C in CI, and stand in `signoff/pending`.
 
+The fall is below the project's own 0.9 V floor at ss and 27 C, ss and 70 C and tt and 70 C, where CI's pgood_fall row does not run; this stands in `signoff/pending` as pgood_fall_hot.
+
 ## Attempts
 
 Each attempt was a netlist on a branch of its own that did not land. The runs are the same `signoff sim` commands.
